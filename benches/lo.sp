@@ -1,0 +1,48 @@
+Warpi lo bench: the whole macro from enable, with a noise-seeded start
+.param vdd=1.2
+.param code=16
+.param inoise=0
+.csparam vdd_now={vdd}
+.include fixture.spice
+
+* enable through 1 kohm with a 50 ps edge; Ven_hold lifts it for the noise run only
+Ven en_step 0 PWL(0 0 100p 0 150p {vdd})
+Ven_hold en_src en_step 0
+Ren en_src en 1k
+
+* Start from noise, never a kick: a seeded random current across the collectors,
+* scaled below to the core's own noise density from .noise
+Vnoise noise_unit 0 TRRANDOM(1 0.5p 0 1 0)
+Bnoise xdut.c_p xdut.c_n I={inoise}*v(noise_unit)
+Itest xdut.c_p xdut.c_n DC 0 AC 1
+
+.control
+* noise current density of the enabled core, from .noise and the tank impedance
+alter ven_hold dc=$&vdd_now
+ac lin 1 60e9 60e9
+let tank_ohm = mag(v(xdut.c_p) - v(xdut.c_n))
+noise v(xdut.c_p, xdut.c_n) vsup lin 2 59.9e9 60.1e9
+setplot noise1
+let density = onoise_spectrum[0] / ac1.tank_ohm[0]
+let sigma = density * sqrt(1 / (2 * 0.5e-12))
+let noise_density_pa = density * 1e12
+print noise_density_pa
+alterparam inoise=$&sigma
+reset
+
+save v(xdut.c_p) v(xdut.c_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.e) v(lo_p) v(lo_n) v(div_p) v(div_n)
++ v(en) v(xdut.en_buf) v(vsup) i(vsup) v(vdd)
++ @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_nmos[ids]
+tran 0.2p 6n 0 0.2p
+wrdata lo_wave.data v(xdut.c_p) v(xdut.c_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.e) v(lo_p) v(lo_n)
++ v(div_p) v(div_n) v(en) v(xdut.en_buf) v(vsup) i(vsup)
+wrdata lo_pulldown.data @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_nmos[ids]
+
+* collector-emitter voltage of every HBT of the macro
+let vce_core_p = v(xdut.c_p) - v(xdut.xcore.e)
+let vce_core_n = v(xdut.c_n) - v(xdut.xcore.e)
+let vce_buffer_p = v(vdd) - v(lo_p)
+let vce_buffer_n = v(vdd) - v(lo_n)
+wrdata lo_vce.data vce_core_p vce_core_n vce_buffer_p vce_buffer_n
+.endc
+.end

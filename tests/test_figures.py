@@ -1,0 +1,89 @@
+import math
+
+import numpy
+import pytest
+
+from signals import grid, write
+from warpi import figures
+from warpi.waveform import WaveformError
+
+F_LO = 60e9
+TAU = 0.25e-9
+T_EN = 0.125e-9
+
+
+def lo_folder(folder, divider_hz=F_LO / 2, vce=((1.31, 1.42), (1.47, 1.20))):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = grid(6e-9)
+    on = numpy.clip(time - T_EN, 0, None)
+    size = 0.25 * (1 - numpy.exp(-on / TAU))
+    phase = 2 * math.pi * F_LO * time
+    vectors = {
+        "c_p": 1.2 + 2 * size * numpy.sin(phase), "c_n": 1.2 - 2 * size * numpy.sin(phase),
+        "b_p": 0.9 - 0.8 * size * numpy.sin(phase), "b_n": 0.9 + 0.8 * size * numpy.sin(phase),
+        "e": 0.12 + 0 * time,
+        "lo_p": 0.35 + size * numpy.sin(phase), "lo_n": 0.35 - size * numpy.sin(phase),
+        "div_p": 1.1 + 0.2 * numpy.sin(2 * math.pi * divider_hz * time), "div_n": 1.1 - 0.2 * numpy.sin(2 * math.pi * divider_hz * time),
+        "en": numpy.where(time < T_EN - 25e-12, 0.0, numpy.where(time > T_EN + 25e-12, 1.2, (time - T_EN + 25e-12) / 50e-12 * 1.2)),
+        "en_buf": 0.64 * numpy.clip((time - T_EN) / 0.2e-9, 0, 1),
+        "vsup": 1.2 + 0 * time, "isup": -0.02 + 0 * time,
+    }
+    write(folder / "lo_wave.data", time, *(vectors[name] for name in figures.LO_VECTORS))
+    write(folder / "lo_vce.data", time, *(numpy.interp(time, [0, 3e-9, 6e-9], [0.5, peak, 0.5]) for peak, _ in vce),
+          *(numpy.interp(time, [0, 4e-9, 6e-9], [0.5, peak, 0.5]) for _, peak in vce))
+    return folder
+
+
+def test_lo_known_answers(tmp_path):
+    found = figures.lo(lo_folder(tmp_path))
+    assert found["swing_mv"] == pytest.approx(500, rel=1e-3)
+    assert found["divide_ratio"] == pytest.approx(2.0, abs=1e-4)
+    assert found["power_mw"] == pytest.approx(24.0, rel=1e-6)
+    assert found["t90_ns"] == pytest.approx(TAU * math.log(10) * 1e9, abs=0.02)
+    assert found["base_ratio_p"] == pytest.approx(0.4, rel=1e-3)
+    assert found["en_buf_t90_ns"] == pytest.approx(0.18, abs=0.01)
+
+
+def test_lo_vce_takes_the_highest_column_in_either_order(tmp_path):
+    first = figures.lo(lo_folder(tmp_path / "a", vce=((1.47, 1.20), (1.31, 1.42))))["vce_peak_v"]
+    second = figures.lo(lo_folder(tmp_path / "b", vce=((1.31, 1.42), (1.20, 1.47))))["vce_peak_v"]
+    assert first == pytest.approx(1.47, abs=1e-3)
+    assert second == pytest.approx(1.47, abs=1e-3)
+
+
+def test_lo_divide_ratio_of_a_wrong_divider(tmp_path):
+    found = figures.lo(lo_folder(tmp_path, divider_hz=F_LO / 3))
+    assert found["divide_ratio"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_lo_missing_waveform_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no waveform file"):
+        figures.lo(tmp_path)
+
+
+def test_lo_main_reports_failure(tmp_path, capsys):
+    assert figures.main(["figures", "lo", str(tmp_path)]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def range_folder(folder, table):
+    time = grid(3e-9, step=0.1e-12)
+    for code, frequency in table.items():
+        write(folder / f"range_code{code}.data", time, 0.4 * numpy.sin(2 * math.pi * frequency * time))
+    return folder
+
+
+def test_range_known_answers(tmp_path):
+    table = {code: (1e-22 * (2.3 + 0.05 * code)) ** -0.5 for code in figures.RANGE_CODES}
+    found = figures.range_(range_folder(tmp_path, table))
+    for code, frequency in table.items():
+        assert found[f"f_code{code}_ghz"] == pytest.approx(frequency / 1e9, rel=5e-6)
+    code = (60e9 ** -2 / 1e-22 - 2.3) / 0.05
+    assert found["code_below_60ghz"] == math.floor(code)
+    below, above = (1e-22 * (2.3 + 0.05 * math.floor(code))) ** -0.5, (1e-22 * (2.3 + 0.05 * (math.floor(code) + 1))) ** -0.5
+    assert found["step_near_60ghz_mhz"] == pytest.approx((below - above) / 1e6, rel=1e-6)
+
+
+def test_bracket_step_refuses_rising_frequency():
+    with pytest.raises(WaveformError, match="does not fall"):
+        figures.bracket_step([0, 16, 31], [55e9, 60e9, 65e9])

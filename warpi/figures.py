@@ -1,0 +1,126 @@
+"""Figures of the lo and range benches, from the waveforms that their decks write.
+
+Run as `python3 -m warpi.figures BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import waveform
+from .waveform import WaveformError
+
+# columns of lo_wave.data, in the order the lo deck writes them
+LO_VECTORS = ("c_p", "c_n", "b_p", "b_n", "e", "lo_p", "lo_n", "div_p", "div_n", "en", "en_buf", "vsup", "isup")
+RANGE_CODES = (0, 16, 31)
+TARGET_HZ = 60e9
+FINAL_S = 1e-9
+RATIO_S = 3e-9
+
+
+def lo(folder):
+    time, columns = waveform.read(Path(folder) / "lo_wave.data", len(LO_VECTORS))
+    v = dict(zip(LO_VECTORS, columns))
+    end = time[-1]
+    final = end - FINAL_S
+    lo_diff = v["lo_p"] - v["lo_n"]
+    div_diff = v["div_p"] - v["div_n"]
+
+    f_lo = waveform.frequency(time, lo_diff, end - RATIO_S, periods=100)
+    f_div = waveform.frequency(time, div_diff, end - RATIO_S, periods=50)
+    swing = waveform.amplitude(time, lo_diff, final)
+
+    # enable at the pin's half level, then the LO envelope to 90 %
+    en_high = v["en"][-1]
+    t_en = waveform.first_crossing(time, v["en"], en_high / 2)
+    t90 = waveform.envelope_reaches(time, lo_diff, 0.9 * swing, t_en) - t_en
+    en_buf_t90 = waveform.first_crossing(time, v["en_buf"], 0.9 * v["en_buf"][-1], t_en) - t_en
+
+    power = numpy.mean(numpy.abs(waveform.window(time, v["vsup"] * v["isup"], final)[1]))
+
+    vce_time, vce = waveform.read(Path(folder) / "lo_vce.data")
+    vce_peak = max(part.max() for part in vce)
+
+    figures = {
+        "t90_ns": t90 * 1e9,
+        "swing_mv": swing * 1e3,
+        "vce_peak_v": vce_peak,
+        "power_mw": power * 1e3,
+        "divide_ratio": f_lo / f_div,
+        "f_lo_ghz": f_lo / 1e9,
+        "en_buf_t90_ns": en_buf_t90 * 1e9,
+    }
+
+    # design review figures of the core, in steady state
+    for side, other in (("p", "n"), ("n", "p")):
+        collector, base = v["c_" + side], v["b_" + side]
+        figures[f"base_ratio_{side}"] = waveform.amplitude(time, base, final) / waveform.amplitude(time, collector, final)
+        figures[f"vbc_forward_peak_{side}_v"] = waveform.window(time, base - collector, final)[1].max()
+        figures[f"vce_min_core_{side}_v"] = waveform.window(time, collector - v["e"], final)[1].min()
+        figures[f"lo_{side}_min_v"] = waveform.window(time, v["lo_" + side], final)[1].min()
+
+    pulldown = Path(folder) / "lo_pulldown.data"
+    if pulldown.exists():
+        pull_time, currents = waveform.read(pulldown, 2)
+        for side, current in zip("pn", currents):
+            figures[f"pulldown_{side}_min_ma"] = waveform.window(pull_time, current, pull_time[-1] - FINAL_S)[1].min() * 1e3
+    return figures
+
+
+def bracket_step(codes, frequencies, target=TARGET_HZ):
+    """The code step that brackets the target, from a straight line through 1/f^2 against code.
+
+    The bank adds capacitance linearly with code, so 1/f^2 is close to linear; this is an
+    estimate from the codes that were simulated, not a simulation of the two codes."""
+    codes, inverse = numpy.asarray(codes, float), 1 / numpy.asarray(frequencies, float) ** 2
+    if len(codes) < 2 or len(set(codes)) < 2:
+        raise WaveformError("need at least two codes to estimate a step")
+    slope, offset = numpy.polyfit(codes, inverse, 1)
+    if slope <= 0:
+        raise WaveformError("frequency does not fall with code")
+    code = (target ** -2 - offset) / slope
+    below = min(max(int(numpy.floor(code)), 0), 30)
+
+    def at(c):
+        return (offset + slope * c) ** -0.5
+
+    return below, at(below) - at(below + 1)
+
+
+def range_(folder):
+    figures, found = {}, []
+    for code in RANGE_CODES:
+        time, (diff,) = waveform.read(Path(folder) / f"range_code{code}.data", 1)
+        f = waveform.frequency(time, diff, 1e-9, periods=100)
+        figures[f"f_code{code}_ghz"] = f / 1e9
+        found.append(f)
+    below, step = bracket_step(RANGE_CODES, found)
+    figures["code_below_60ghz"] = below
+    figures["step_near_60ghz_mhz"] = step / 1e6
+    return figures
+
+
+BENCHES = {"lo": lo, "range": range_}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m warpi.figures {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except WaveformError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

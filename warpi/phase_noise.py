@@ -1,0 +1,119 @@
+"""Phase noise at 1 MHz offset, as an estimate from the impulse sensitivity function.
+
+The ISF is measured by charge injection at 16 phases of one period: each run adds a short
+differential current pulse across the collectors and the lasting shift of the zero crossings
+gives the phase step. The noise current density across the tank comes from .noise at the
+enabled operating point. Both are combined as in Hajimiri's linear time-variant model, with
+stationary noise, so the figure is an estimate and is printed as one."""
+
+import math
+import re
+import sys
+
+import numpy
+
+from . import waveform
+from .ngspice import SimulationError, fixture_deck, run
+
+PHASES = 16
+CODE = 16
+CHARGE_C = 2e-15
+PULSE_S = 0.4e-12
+SETTLE_S = 1.2e-9
+AFTER_S = 0.3e-9
+OFFSET_HZ = 1e6
+
+
+def phase_step(reference, perturbed, after, period):
+    """Lasting phase step in radians, positive when the perturbed waveform leads.
+
+    Each argument pair is (time, value). Rising crossings after the given time are paired
+    with the reference's nearest ones and their mean time difference is taken."""
+    ref = waveform.crossings(*reference)
+    pert = waveform.crossings(*waveform.window(*perturbed, after))
+    pert = pert[pert < ref[-1] - period / 2] if len(ref) else pert
+    if len(ref) < 3 or len(pert) < 3:
+        raise waveform.WaveformError(f"too few crossings after {after:g} s to compare phases")
+    shifts = numpy.array([ref[numpy.argmin(numpy.abs(ref - p))] - p for p in pert])
+    if numpy.any(numpy.abs(shifts) > period / 2):
+        raise waveform.WaveformError("a crossing has no partner within half a period")
+    return 2 * math.pi * shifts.mean() / period
+
+
+def sensitivity(steps, charge):
+    """ISF over maximum charge, Gamma/q_max = delta phi / delta q, in rad/C for each phase."""
+    if charge <= 0:
+        raise ValueError("the injected charge must be positive")
+    return numpy.asarray(steps, float) / charge
+
+
+def estimate(gamma_over_q, noise_density, offset=OFFSET_HZ):
+    """Single-sideband phase noise in dBc/Hz from Gamma/q_max (rad/C) and the noise current density (A/sqrt(Hz))."""
+    gamma_over_q = numpy.asarray(gamma_over_q, float)
+    if not len(gamma_over_q) or noise_density <= 0:
+        raise ValueError("need the ISF at some phases and a positive noise density")
+    rms_squared = numpy.mean(gamma_over_q ** 2)
+    return 10 * math.log10(rms_squared * noise_density ** 2 / (2 * (2 * math.pi * offset) ** 2))
+
+
+REFERENCE = """
+Ven en_src 0 {{vdd}}
+Ren en_src en 1k
+Ikick xdut.c_p xdut.c_n PWL(0 0 1p 100u 2p 0)
+Itest xdut.c_p xdut.c_n DC 0 AC 1
+{pulse}
+.control
+ac lin 1 {frequency:.6g} {frequency:.6g}
+let tank_ohm = mag(v(xdut.c_p) - v(xdut.c_n))
+print tank_ohm
+noise v(xdut.c_p, xdut.c_n) vsup lin 2 {low:.6g} {high:.6g}
+setplot noise1
+let density = onoise_spectrum[0] / ac1.tank_ohm[0]
+print density
+save v(xdut.c_p) v(xdut.c_n)
+tran 0.1p {stop:.6g} 0 0.1p
+let diff = v(xdut.c_p) - v(xdut.c_n)
+wrdata {name}.data diff
+.endc
+"""
+
+
+def simulate(name, stop, pulse_at=None, frequency=60e9):
+    pulse = ""
+    if pulse_at is not None:
+        height = CHARGE_C / PULSE_S
+        pulse = f"Ipulse xdut.c_n xdut.c_p PWL(0 0 {pulse_at:.6g} 0 {pulse_at + PULSE_S / 2:.6g} {2 * height:.6g} {pulse_at + PULSE_S:.6g} 0)"
+    body = REFERENCE.format(pulse=pulse, frequency=frequency, low=frequency * 0.998, high=frequency * 1.002, stop=stop, name=name)
+    folder = run(name, fixture_deck(f"phase noise run {name}", CODE, body))
+    log = (folder / f"{name}.log").read_text()
+    found = re.findall(r"(?m)^density\s*=\s*(\S+)", log)
+    if not found:
+        raise waveform.WaveformError(f"{name}.log has no noise density")
+    time, (diff,) = waveform.read(folder / f"{name}.data", 1)
+    return time, diff, float(found[-1])
+
+
+def main():
+    try:
+        time, diff, density = simulate("pn_reference", SETTLE_S + 2 * AFTER_S)
+        frequency = waveform.frequency(time, diff, SETTLE_S / 2, periods=30)
+        period = 1 / frequency
+        zero = waveform.first_crossing(time, diff, 0.0, SETTLE_S)
+        steps = []
+        for phase in range(PHASES):
+            at = zero + phase * period / PHASES - PULSE_S / 2
+            pert_time, pert_diff, _ = simulate(f"pn_phase{phase:02d}", at + AFTER_S + 0.1e-9, at, frequency)
+            steps.append(phase_step((time, diff), (pert_time, pert_diff), at + AFTER_S / 2, period))
+    except (SimulationError, waveform.WaveformError) as error:
+        print(f"error: phase_noise: {error}", file=sys.stderr)
+        return 1
+    gamma = sensitivity(steps, CHARGE_C)
+    print(f"f0_ghz = {frequency / 1e9:.6g}")
+    print(f"noise_density_pa = {density * 1e12:.6g}")
+    print(f"isf_rms_rad_per_fc = {math.sqrt(numpy.mean(gamma ** 2)) * 1e-15:.6g}")
+    print(f"pn_1mhz_dbc = {estimate(gamma, density):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+"""Production trim on the transistors: the tester's procedure, step by step.
+
+The tester measures the divided output at code 16, steps by the typical code slope, measures
+again, and moves at most one code to the neighbour that it predicts to be nearer 60.00 GHz."""
+
+import sys
+
+from . import waveform
+from .ngspice import SimulationError, fixture_deck, run
+
+TARGET_HZ = 60e9
+START_CODE = 16
+CODES = range(32)
+
+# The tester knows only the typical part. Until the model exists, its code table is the
+# straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
+# --corner tt_27C_1v20, schematic), and its slope is (f_code31 - f_code0)/31 of that run.
+TYPICAL_F_HZ = {0: 65.9087e9, 16: 60.3187e9, 31: 56.1996e9}
+
+
+def typical_line():
+    codes = sorted(TYPICAL_F_HZ)
+    inverse = [TYPICAL_F_HZ[code] ** -2 for code in codes]
+    count = len(codes)
+    mean_code, mean_inverse = sum(codes) / count, sum(inverse) / count
+    slope = sum((c - mean_code) * (i - mean_inverse) for c, i in zip(codes, inverse)) / sum((c - mean_code) ** 2 for c in codes)
+    return mean_inverse - slope * mean_code, slope
+
+
+def typical_frequency(code):
+    offset, slope = typical_line()
+    return (offset + slope * code) ** -0.5
+
+
+def typical_slope():
+    return (TYPICAL_F_HZ[31] - TYPICAL_F_HZ[0]) / 31
+
+
+def first_step(measured, code=START_CODE, slope=None, target=TARGET_HZ):
+    """The code that the slope predicts for the target, within the bank."""
+    slope = typical_slope() if slope is None else slope
+    if slope >= 0:
+        raise ValueError("the code slope must be negative: frequency falls as capacitance is added")
+    return min(max(code + round((target - measured) / slope), CODES[0]), CODES[-1])
+
+
+def nearer_neighbour(measured, code, target=TARGET_HZ, table=typical_frequency):
+    """Stay, or move one code to the neighbour predicted nearer the target.
+
+    The neighbour's frequency is predicted from the measured one and the typical relative
+    step between the two codes, so a part whose whole range is shifted keeps its true step."""
+    neighbour = code + 1 if measured > target else code - 1
+    if neighbour not in CODES:
+        return code
+    predicted = measured * table(neighbour) / table(code)
+    return neighbour if abs(predicted - target) < abs(measured - target) else code
+
+
+DECK = """
+* enabled from the start, small kick
+Ven en_src 0 {{vdd}}
+Ren en_src en 1k
+Ikick xdut.c_p xdut.c_n PWL(0 0 1p 100u 2p 0)
+
+.control
+save v(div_p) v(div_n)
+tran 0.1p {stop} 0 0.1p
+let divided = v(div_p) - v(div_n)
+wrdata {name}.data divided
+.endc
+"""
+
+
+def measure(code, start=1e-9, periods=100):
+    """The tester's reading at one code: twice the divided output's frequency."""
+    name = f"trim_code{code}"
+    stop = start + (periods + 8) / (TARGET_HZ / 2) * 1.15
+    folder = run(name, fixture_deck(f"trim measurement at code {code}", code, DECK.format(stop=f"{stop:.4g}", name=name)))
+    time, (divided,) = waveform.read(folder / f"{name}.data", 1)
+    return 2 * waveform.frequency(time, divided, start, periods=periods)
+
+
+def procedure(measure=measure):
+    readings = {START_CODE: measure(START_CODE)}
+    code = first_step(readings[START_CODE])
+    first = code
+    if code not in readings:
+        readings[code] = measure(code)
+    final = nearer_neighbour(readings[code], code)
+    if final not in readings:
+        readings[final] = measure(final)
+    return {"error_mhz": (readings[final] - TARGET_HZ) / 1e6, "code": final, "first_step_code": first,
+            "f_start_ghz": readings[START_CODE] / 1e9, "f_final_ghz": readings[final] / 1e9}
+
+
+def main():
+    try:
+        figures = procedure()
+    except (SimulationError, waveform.WaveformError) as error:
+        print(f"error: trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""Waveforms that ngspice writes with wrdata, and the figures taken from their crossings."""
+
+from pathlib import Path
+
+import numpy
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read(path, columns=None):
+    """Time and each vector's values from a wrdata file.
+
+    wrdata repeats the time column before every vector, so only the first is kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform file")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path}: unreadable waveform ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] < 2 or table.shape[1] % 2:
+        raise WaveformError(f"{path}: expected pairs of time and value columns, found {table.shape[1]} columns in {table.shape[0]} rows")
+    if not numpy.all(numpy.isfinite(table)):
+        raise WaveformError(f"{path}: the waveform holds a value that is not a number")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    values = [table[:, index] for index in range(1, table.shape[1], 2)]
+    if columns is not None and len(values) != columns:
+        raise WaveformError(f"{path}: expected {columns} vectors, found {len(values)}")
+    return time, values
+
+
+def window(time, value, start=None, stop=None):
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    kept = numpy.ones(time.shape, bool)
+    if start is not None:
+        kept &= time >= start
+    if stop is not None:
+        kept &= time <= stop
+    if kept.sum() < 2:
+        raise WaveformError(f"no samples between {start} and {stop} s")
+    return time[kept], value[kept]
+
+
+def crossings(time, value, level=0.0, rising=True):
+    """Times where the value crosses the level in one direction, linearly interpolated."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float) - level
+    before, after = value[:-1], value[1:]
+    if rising:
+        found = numpy.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        found = numpy.nonzero((before > 0) & (after <= 0))[0]
+    share = before[found] / (before[found] - after[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def frequency(time, value, start=None, stop=None, periods=100, level=0.0):
+    """Mean frequency over whole periods between rising crossings, at least the given number of them."""
+    times = crossings(*window(time, value, start, stop), level)
+    if len(times) < periods + 1:
+        raise WaveformError(f"only {max(len(times) - 1, 0)} whole periods between {start} and {stop} s, {periods} needed")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def amplitude(time, value, start=None, stop=None):
+    """Half the peak-to-peak value."""
+    part = window(time, value, start, stop)[1]
+    return (part.max() - part.min()) / 2
+
+
+def first_crossing(time, value, level, start=None, rising=True):
+    times = crossings(*window(time, value, start), level, rising)
+    if not len(times):
+        raise WaveformError(f"the signal never crosses {level:g}" + (f" after {start:g} s" if start is not None else ""))
+    return times[0]
+
+
+def envelope_reaches(time, value, level, start=None):
+    """First time after start that a peak of the signal's magnitude reaches the level.
+
+    Peaks are the samples where the magnitude stops rising, so one peak per half cycle of a
+    signal centred on zero."""
+    time, value = window(time, value, start)
+    size = numpy.abs(value)
+    peaks = numpy.nonzero((size[1:-1] >= size[:-2]) & (size[1:-1] > size[2:]))[0] + 1
+    reached = peaks[size[peaks] >= level]
+    if not len(reached):
+        raise WaveformError(f"the envelope never reaches {level:g}")
+    return time[reached[0]]
