@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim clean
+.PHONY: all build test check sim trim bench clean
 
 all: build
 
@@ -26,6 +26,36 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
 build/xschem/warpi_bank.spice: xschem/warpi_bank_unit.sch xschem/warpi_bank_unit.sym
+
+# unit tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# build, test, then every configuration; SIGNOFF OPEN passes, FAIL and ERROR do not
+check: build test
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	done; exit $$status
+
+# production trim at one corner
+trim: build
+	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) | tee build/trim.$(CORNER).log
+
+# the whole macro from enable, at the code that trim finds at this corner
+sim: trim
+	@code=$$(sed -n 's/^ *code *= *\([0-9][0-9]*\).*/\1/p' build/trim.$(CORNER).log | tail -n 1); \
+	test -n "$$code" || { echo "no trim code in build/trim.$(CORNER).log"; exit 1; }; \
+	echo "== lo at $(CORNER), code $$code"; \
+	signoff sim $(SIGNOFF_CONFIG) lo --corner $(CORNER) --at code=$$code
+
+# one bench at one corner while designing: make bench BENCH=range CORNER=ss_0C_1v14
+bench: build
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -21,9 +21,9 @@ Itest xdut.c_p xdut.c_n DC 0 AC 1
 alter ven_hold dc=$&vdd_now
 ac lin 1 60e9 60e9
 let tank_ohm = mag(v(xdut.c_p) - v(xdut.c_n))
-noise v(xdut.c_p, xdut.c_n) vsup lin 2 59.9e9 60.1e9
+noise v(xdut.c_p, xdut.c_n) itest lin 2 59.9e9 60.1e9
 setplot noise1
-let density = onoise_spectrum[0] / ac1.tank_ohm[0]
+let density = onoise_spectrum[0] / ac1.tank_ohm
 let sigma = density * sqrt(1 / (2 * 0.5e-12))
 let noise_density_pa = density * 1e12
 print noise_density_pa

@@ -59,9 +59,16 @@ def test_garbled_file_fails():
         waveform.read(CASES / "garbled_wave.data")
 
 
-def test_stalled_time_fails():
-    with pytest.raises(WaveformError, match="time does not increase"):
-        waveform.read(CASES / "time_stalls.data")
+def test_backward_time_fails():
+    with pytest.raises(WaveformError, match="time runs backwards"):
+        waveform.read(CASES / "time_backwards.data")
+
+
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    (tmp_path / "repeat.data").write_text("0 0.0\n1e-12 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    time, (value,) = waveform.read(tmp_path / "repeat.data")
+    assert list(time) == [0, 1e-12, 2e-12]
+    assert list(value) == [0.0, 0.2, 0.3]
 
 
 def test_wrong_column_count_fails(tmp_path):

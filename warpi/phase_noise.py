@@ -66,9 +66,9 @@ Itest xdut.c_p xdut.c_n DC 0 AC 1
 ac lin 1 {frequency:.6g} {frequency:.6g}
 let tank_ohm = mag(v(xdut.c_p) - v(xdut.c_n))
 print tank_ohm
-noise v(xdut.c_p, xdut.c_n) vsup lin 2 {low:.6g} {high:.6g}
+noise v(xdut.c_p, xdut.c_n) itest lin 2 {low:.6g} {high:.6g}
 setplot noise1
-let density = onoise_spectrum[0] / ac1.tank_ohm[0]
+let density = onoise_spectrum[0] / ac1.tank_ohm
 print density
 save v(xdut.c_p) v(xdut.c_n)
 tran 0.1p {stop:.6g} 0 0.1p

@@ -25,8 +25,13 @@ def read(path, columns=None):
     if not numpy.all(numpy.isfinite(table)):
         raise WaveformError(f"{path}: the waveform holds a value that is not a number")
     time = table[:, 0]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    if numpy.any(numpy.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    # ngspice repeats a time point where it cuts the step at a breakpoint; the last row stands
+    kept = numpy.append(numpy.diff(time) > 0, True)
+    table, time = table[kept], time[kept]
+    if len(time) < 2:
+        raise WaveformError(f"{path}: fewer than two distinct time points")
     values = [table[:, index] for index in range(1, table.shape[1], 2)]
     if columns is not None and len(values) != columns:
         raise WaveformError(f"{path}: expected {columns} vectors, found {len(values)}")

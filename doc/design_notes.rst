@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its cause and the fix.
+
+Resistor tail could not limit the amplitude
+-------------------------------------------
+
+The first core had the planned rppd tail with an enable switch, 20 to 50 ohm and a DC lift of
+0.05 to 0.15 V. The collector swing grew to 0.7 to 0.95 V single-ended, the on transistor went
+deep into saturation and the peak Vce reached 1.7 to 2.0 V at typical. Cause: with no tail
+capacitor the common emitter follows the higher base, so the tail current rises with the swing
+(about 0.27 A/V of amplitude over the tail resistance). The rectified current then feeds the
+amplitude instead of limiting it unless the tail resistance is over half the tank resistance,
+which needs a DC lift of about 0.27 V that the vbb headroom cannot give. Fix: the tail is an
+sg13_lv nMOS current source, 80 um at l=0.3 um with its gate on en_buf, which now carries the
+bias level while enabled. It is the enable switch too. The amplitude then follows the tail
+current and the tank resistance. Runs: the core exploration transients at tt_27C_1v20 with an
+ideal transformer and bank, before the cells were drawn in xschem.
+
+Common mode oscillated with the halves uncoupled
+------------------------------------------------
+
+With the transformer halves uncoupled and a small C2, the core oscillated partly or wholly in
+common mode (common to differential amplitude 0.2 to 1.4). Cause: the common mode does not see
+the bank and the shared tail degenerates it only weakly, so its loop gain exceeded one near the
+differential frequency. Fix: a series rppd of about 300 ohm between the vbb decoupling and the
+centre tap of the base windings. The differential mode sees a virtual ground there and the
+resistor carries only base current, so it damps the common mode alone. With it the ratio fell
+under 0.15 at every bank setting tried.
+
+A large C1 took the tank away from the bank
+-------------------------------------------
+
+A 200 fF C1 put the oscillation near 33 GHz and a 60 to 90 fF C1 left the bank too small a share
+of the tank to reach the range. Cause: C1 sees the difference of collector and base, about 1.4
+times the collector swing, so it weighs about twice its value in the tank, and it is fixed. Fix:
+C1 is 15 fF, the windings are L1 = 43 pH and L2 = L1/5, and the bank carries most of the tank
+capacitance. Run: the range bench at tt_27C_1v20 gave 65.40, 60.00 and 55.69 GHz at codes 0, 16
+and 31 before the bias and divider cells existed, with stand-ins for them.
+
+Amplitude falls by half from code 0 to code 31
+----------------------------------------------
+
+Open. The windings' series resistance is fixed for Q = 10 at 60 GHz, so the tank resistance grows
+roughly as the square of frequency, and the bank's own loss adds at high codes. The collector
+swing falls from about 0.56 V at code 0 to 0.24 V at code 31 with the same tail current, which
+puts vce_peak at risk at code 0 and lo_swing at code 31. A tail current that follows the code,
+or a fixed differential loss that flattens the tank resistance, are the candidates for the next
+iteration.
+
+xschem returned 10 on the bank unit
+-----------------------------------
+
+The bank unit netlisted correctly but xschem exited with status 10, which stopped make. Cause:
+the unit's symbol declared two pins as inputs while the schematic's port pins are inout.
+Fix: every pin of the symbol is inout, as in the schematic.
+
+The environment's PDK overrode the Makefile's
+---------------------------------------------
+
+On a shell where PDK names another kit, `PDK ?= ihp-sg13g2` kept that kit, the kit's xschemrc
+then stopped part-way and our symbol path was never added, so the bank's units came out missing.
+Fix: the Makefile sets PDK unconditionally.
+
+ngspice repeats time points at breakpoints
+------------------------------------------
+
+The lo waveform held repeated times at the enable edge and the reader refused it. Fix: the reader
+keeps the last row of a repeated time and still refuses time that runs backwards.

@@ -1,0 +1,218 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Warpi bias} -200 -520 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -440 0 0 {name=p1 lab=iref}
+C {iopin.sym} -200 -410 0 0 {name=p2 lab=en}
+C {iopin.sym} -200 -380 0 0 {name=p3 lab=vbb}
+C {iopin.sym} -200 -350 0 0 {name=p4 lab=vbn}
+C {iopin.sym} -200 -320 0 0 {name=p5 lab=en_buf}
+C {iopin.sym} -200 -290 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 -260 0 0 {name=p7 lab=vss}
+T {Reference and mirrors} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Mref_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=pin_mid}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
+T {Pin diode, upper half: wide, so the lower half keeps its drain near the pin voltage} 70 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mref_bottom l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=pin_mid}
+C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
+T {Pin diode, lower half: 5 uA/um, the pin sits near 0.4 V and settles fast on the 2 pF line} 70 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mmirror_top l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+C {lab_pin.sym} 20 -210 0 1 {name=l9 lab=pgate}
+C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=iref}
+C {lab_pin.sym} 20 -150 0 1 {name=l11 lab=mirror_mid}
+C {lab_pin.sym} 20 -180 0 1 {name=l12 lab=vss}
+T {Half of the pin diode's upper half} 70 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=Mmirror_bottom l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=mirror_mid}
+C {lab_pin.sym} -20 -80 0 0 {name=l14 lab=iref}
+C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 20 -80 0 1 {name=l16 lab=vss}
+T {Half of the pin diode: 50 uA into the pMOS diode} 70 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpgate_diode l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {lab_pin.sym} 20 10 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} -20 40 0 0 {name=l18 lab=pgate}
+C {lab_pin.sym} 20 70 0 1 {name=l19 lab=pgate}
+C {lab_pin.sym} 20 40 0 1 {name=l20 lab=vdd}
+T {pMOS diode, 5 uA/um, so the replica mirror stays saturated at 0.18 V} 70 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=Mkeeper l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 110 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} -20 140 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 20 170 0 1 {name=l23 lab=pgate}
+C {lab_pin.sym} 20 140 0 1 {name=l24 lab=vdd}
+T {Holds the pMOS gate at vdd while IREF is off; weak, 1 % of the diode current when on} 70 120 0 0 0.2 0.2 {}
+T {Bias level and enable rail} 800 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=Mvbn_source l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {lab_pin.sym} 820 -430 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=pgate}
+C {lab_pin.sym} 820 -370 0 1 {name=l27 lab=vbn}
+C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=vdd}
+T {Twice the pMOS diode: 100 uA} 870 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=Mvbn_diode l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 -330 0 1 {name=l29 lab=vbn}
+C {lab_pin.sym} 780 -300 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 820 -300 0 1 {name=l32 lab=vss}
+T {The 50 uA/um reference diode of the macro} 870 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=Mrail_source l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {lab_pin.sym} 820 -210 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 780 -180 0 0 {name=l34 lab=pgate}
+C {lab_pin.sym} 820 -150 0 1 {name=l35 lab=rail}
+C {lab_pin.sym} 820 -180 0 1 {name=l36 lab=vdd}
+T {Twice the pMOS diode: 100 uA} 870 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=Mrail_diode l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 820 -110 0 1 {name=l37 lab=rail}
+C {lab_pin.sym} 780 -80 0 0 {name=l38 lab=rail}
+C {lab_pin.sym} 820 -50 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 820 -80 0 1 {name=l40 lab=vss}
+T {Copy of the vbn diode, so the rail settles at vbn} 870 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=Crail model=cap_cmim w=80e-6 l=80e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 800 10 0 0 {name=l41 lab=rail}
+C {lab_pin.sym} 800 70 0 0 {name=l42 lab=vss}
+T {38 pF: en_buf takes 0.5 pC, so the rail dips 3 to 4 %} 840 20 0 0 0.2 0.2 {}
+T {Base bias replica} 1600 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=Mreplica_source l=0.3u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=13.1p ad=13.1p ps=75.24u pd=75.24u}
+C {lab_pin.sym} 1620 -430 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1580 -400 0 0 {name=l44 lab=pgate}
+C {lab_pin.sym} 1620 -370 0 1 {name=l45 lab=replica}
+C {lab_pin.sym} 1620 -400 0 1 {name=l46 lab=vdd}
+T {6.5 times the pMOS diode: 0.31 mA, the largest that keeps vdd - vbb above 0.18 V at ss_0C_1v14} 1670 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=Qreplica model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -310 0 1 {name=l47 lab=replica}
+C {lab_pin.sym} 1580 -280 0 0 {name=l48 lab=replica}
+C {lab_pin.sym} 1620 -250 0 1 {name=l49 lab=replica_tail}
+C {lab_pin.sym} 1620 -280 0 1 {name=l50 lab=vss}
+T {One quarter of a core transistor at a quarter of its current} 1670 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=Mreplica_tail l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 1620 -190 0 1 {name=l51 lab=replica_tail}
+C {lab_pin.sym} 1580 -160 0 0 {name=l52 lab=vbn}
+C {lab_pin.sym} 1620 -130 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 1620 -160 0 1 {name=l54 lab=vss}
+T {One finger of the core tail, an eighth of it} 1670 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=Mprecharge l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1620 -70 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1580 -40 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1620 -10 0 1 {name=l57 lab=replica}
+C {lab_pin.sym} 1620 -40 0 1 {name=l58 lab=vss}
+T {Precharges the replica node to vdd less a threshold before IREF arrives; off once the replica conducts} 1670 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 80 0 0 {name=Creplica model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 50 0 0 {name=l59 lab=replica}
+C {lab_pin.sym} 1600 110 0 0 {name=l60 lab=vss}
+T {1.5 pF: holds the centre tap, small enough to charge within the start-up time} 1640 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=Rvbb w=2e-6 l=2.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 170 0 0 {name=l61 lab=replica}
+C {lab_pin.sym} 1600 230 0 0 {name=l62 lab=vbb}
+T {300 ohm, damps the core common mode; the base current drops about 1 mV} 1640 180 0 0 0.2 0.2 {}
+T {Enable buffer and gated stage} 2400 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=Minv1_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 2420 -430 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2380 -400 0 0 {name=l64 lab=en}
+C {lab_pin.sym} 2420 -370 0 1 {name=l65 lab=en_n}
+C {lab_pin.sym} 2420 -400 0 1 {name=l66 lab=vdd}
+T {Weak pull-up: a low threshold, so the first stage switches early on the rising edge} 2470 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=Minv1_n l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+C {lab_pin.sym} 2420 -330 0 1 {name=l67 lab=en_n}
+C {lab_pin.sym} 2380 -300 0 0 {name=l68 lab=en}
+C {lab_pin.sym} 2420 -270 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 2420 -300 0 1 {name=l70 lab=vss}
+T {Drives the 300 um pass gate; input load stays small beside the 1 kohm} 2470 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=Minv2_p l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 2420 -210 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 2380 -180 0 0 {name=l72 lab=en_n}
+C {lab_pin.sym} 2420 -150 0 1 {name=l73 lab=en_d}
+C {lab_pin.sym} 2420 -180 0 1 {name=l74 lab=vdd}
+T {Strong pull-up: a high threshold, so the second stage follows early} 2470 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -80 0 0 {name=Minv2_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2420 -110 0 1 {name=l75 lab=en_d}
+C {lab_pin.sym} 2380 -80 0 0 {name=l76 lab=en_n}
+C {lab_pin.sym} 2420 -50 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 2420 -80 0 1 {name=l78 lab=vss}
+T {Only for turn-off} 2470 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 40 0 0 {name=Mpass_p l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=60p ad=57p ps=332u pd=311.4u}
+C {lab_pin.sym} 2420 10 0 1 {name=l79 lab=rail}
+C {lab_pin.sym} 2380 40 0 0 {name=l80 lab=en_n}
+C {lab_pin.sym} 2420 70 0 1 {name=l81 lab=en_buf}
+C {lab_pin.sym} 2420 40 0 1 {name=l82 lab=rail}
+T {Main switch from the rail: only 12 uA/um at 0.69 V gate drive at ss_0C_1v14; well on the rail} 2470 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 140 0 0 {name=Mpass_n l=0.13u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=14.4p ad=11.4p ps=82.88u pd=62.28u}
+C {lab_pin.sym} 2420 110 0 1 {name=l83 lab=en_buf}
+C {lab_pin.sym} 2380 140 0 0 {name=l84 lab=en_d}
+C {lab_pin.sym} 2420 170 0 1 {name=l85 lab=rail}
+C {lab_pin.sym} 2420 140 0 1 {name=l86 lab=vss}
+T {Helps the first half of the edge, stalls near 0.6 V} 2470 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 240 0 0 {name=Mpulldown l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 2420 210 0 1 {name=l87 lab=en_buf}
+C {lab_pin.sym} 2380 240 0 0 {name=l88 lab=en_n}
+C {lab_pin.sym} 2420 270 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 2420 240 0 1 {name=l90 lab=vss}
+T {Holds en_buf at 0 V; small, so it lets go quickly} 2470 220 0 0 0.2 0.2 {}
+T {Estimated wire loads, replaced by extraction once drawn} 3200 -520 0 0 0.2 0.2 {}
+C {capa.sym} 3200 -440 0 0 {name=Cw_iref value=5f m=1}
+C {lab_pin.sym} 3200 -470 0 0 {name=l91 lab=iref}
+C {lab_pin.sym} 3200 -410 0 0 {name=l92 lab=vss}
+C {capa.sym} 3300 -440 0 0 {name=Cw_pgate value=5f m=1}
+C {lab_pin.sym} 3300 -470 0 0 {name=l93 lab=pgate}
+C {lab_pin.sym} 3300 -410 0 0 {name=l94 lab=vss}
+C {capa.sym} 3400 -440 0 0 {name=Cw_vbn value=3f m=1}
+C {lab_pin.sym} 3400 -470 0 0 {name=l95 lab=vbn}
+C {lab_pin.sym} 3400 -410 0 0 {name=l96 lab=vss}
+C {capa.sym} 3500 -440 0 0 {name=Cw_rail value=5f m=1}
+C {lab_pin.sym} 3500 -470 0 0 {name=l97 lab=rail}
+C {lab_pin.sym} 3500 -410 0 0 {name=l98 lab=vss}
+C {capa.sym} 3600 -440 0 0 {name=Cw_replica value=3f m=1}
+C {lab_pin.sym} 3600 -470 0 0 {name=l99 lab=replica}
+C {lab_pin.sym} 3600 -410 0 0 {name=l100 lab=vss}
+C {capa.sym} 3700 -440 0 0 {name=Cw_en_n value=10f m=1}
+C {lab_pin.sym} 3700 -470 0 0 {name=l101 lab=en_n}
+C {lab_pin.sym} 3700 -410 0 0 {name=l102 lab=vss}
+C {capa.sym} 3800 -440 0 0 {name=Cw_en_d value=5f m=1}
+C {lab_pin.sym} 3800 -470 0 0 {name=l103 lab=en_d}
+C {lab_pin.sym} 3800 -410 0 0 {name=l104 lab=vss}
