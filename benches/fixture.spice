@@ -37,4 +37,5 @@ Rterm_p div_p vdd 50
 Cpad_n div_n 0 60f
 Rterm_n div_n vdd 50
 
+.include ../spice/warpi.spice
 Xdut vdd 0 iref en code4 code3 code2 code1 code0 lo_p lo_n div_p div_n warpi
