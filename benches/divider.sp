@@ -1,7 +1,7 @@
 Warpi test divider testbench
 .param vdd=1.2
 .param fin=60e9 ain=0.35
-.param ren=100 rdis=1e12
+.param ren=100 rdis=1e12 rpad=50
 .param inoise=11.7u
 .csparam fin_hz={fin}
 
@@ -26,8 +26,8 @@ Xdiv in_p in_n out_p out_n en_buf vbn vdd_div 0 warpi_divider
 
 * tester pads
 Vpad vdd pad_supply 0
-Rpad_p pad_supply out_p 50
-Rpad_n pad_supply out_n 50
+Rpad_p pad_supply out_p {rpad}
+Rpad_n pad_supply out_n {rpad}
 Cpad_p out_p 0 60f
 Cpad_n out_n 0 60f
 
@@ -40,29 +40,17 @@ Bnoise xdiv.m_p xdiv.m_n I={inoise}*v(noise_unit)
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(in_p) i(vidd) i(vpad) i(vinp) i(vinn)
-tran 0.2p 3n 0 0.2p
+save v(out_p) v(out_n) v(in_p) v(in_n) i(vidd) i(vpad) i(vinp) i(vinn)
 
-* output period from interpolated rising zero crossings after 1 ns
-let vdiff = v(out_p) - v(out_n)
-meas tran t_first when vdiff=0 rise=1 from=1n
-meas tran t_last when vdiff=0 rise=last from=1n
-let last = length(time) - 1
-let above = vdiff gt 0
-let rising = (above[1,last] - above[0,last-1]) gt 0
-let late = time[1,last] ge t_first
-let late_end = time[1,last] le t_last
-let rises = mean(rising * late * late_end) * last
-let f_out_ghz = (rises - 1) / (t_last - t_first) / 1e9
-let divide_ratio = fin_hz / (f_out_ghz * 1e9)
-echo "f_out_ghz = $&f_out_ghz"
-echo "divide_ratio = $&divide_ratio"
-
-meas tran diff_max max vdiff from=1n
-meas tran diff_min min vdiff from=1n
+* tester pads attached
+tran 0.2p 2.21n 0 0.2p
+let in_diff = v(in_p) - v(in_n)
+let out_diff = v(out_p) - v(out_n)
+wrdata divider_pads.data in_diff out_diff
+meas tran diff_max max out_diff from=1n
+meas tran diff_min min out_diff from=1n
 let out_swing_mv = (diff_max - diff_min) / 2 * 1000
 echo "out_swing_mv = $&out_swing_mv"
-
 let isup = i(vidd) + i(vpad) - i(vinp) - i(vinn)
 meas tran isup_avg avg isup from=1n
 let supply_ma = isup_avg * 1000
@@ -74,7 +62,20 @@ let yin = -i(vinp) / v(in_p)
 let cin_ff = imag(yin) / (2 * pi * frequency) * 1e15
 echo "cin_ff = $&cin_ff"
 
+* pads open, as in service, on the on-chip pull-ups alone
+alterparam rpad=1e12
+reset
+tran 0.2p 2.21n 0 0.2p
+let in_diff = v(in_p) - v(in_n)
+let out_diff = v(out_p) - v(out_n)
+wrdata divider_open.data in_diff out_diff
+meas tran open_max max out_diff from=1n
+meas tran open_min min out_diff from=1n
+let open_swing_mv = (open_max - open_min) / 2 * 1000
+echo "open_swing_mv = $&open_swing_mv"
+
 * en_buf held at 0 V
+alterparam rpad=50
 alterparam ren=1e12
 alterparam rdis=1
 reset

@@ -68,3 +68,38 @@ ngspice repeats time points at breakpoints
 
 The lo waveform held repeated times at the enable edge and the reader refused it. Fix: the reader
 keeps the last row of a repeated time and still refuses time that runs backwards.
+
+The divider's latches did not regenerate
+----------------------------------------
+
+The first divider gave 17.3 GHz for a 60 GHz input (ratio 3.47) with 1.8 mV at the pads. Cause:
+the 5 um clocked tails sat in triode with 0.37 V across them and carried 0.17 mA each, so the hold
+pair's loop gain was about 0.8 and the latches never latched. Fix: 20 um tails (about 0.6 mA each
+at the en_buf level) and 96 fF coupling capacitors, three times the larger gate, so most of the
+clock reaches it. Runs: the divider bench at tt_27C_1v20, before and after.
+
+The divider stopped dividing above 60 GHz at the slow corner
+------------------------------------------------------------
+
+With 235 ohm latch loads the divider divided from 50 to 70 GHz at tt_27C_1v20 but locked to
+nothing above about 60 GHz at ss_0C_1v14 (62 GHz in gave 23.2 GHz out), which the top codes reach.
+Cause: the load resistance times the HBT diffusion and junction capacitance at each latch node
+put the self-oscillation near 45 GHz of input at the slow corner. Fix: 160 ohm loads (l = 1.0 um),
+which keep 200 to 250 mV of swing and bring the slow corner's band to at least 52 to 67 GHz, and
+52 to 70 GHz at ff_85C_1v26. Runs: the divider's block deck at 50, 52, 55, 56, 62, 64, 66, 67 and
+70 GHz, with 0.35 V and 0.2 V of input amplitude at ss_0C_1v14.
+
+Open divider pads let the output pair saturate
+----------------------------------------------
+
+In service the tester's 50 ohm terminations are absent, and the open-collector pair had no
+collector supply. Fix: 150 ohm rppd pull-ups from each pad to vdd, so the collectors sit 0.3 V
+below vdd with the pads open. The divider bench now runs with the pads attached and open, and
+both divide by two at all three corners (schematic, signoff sim of the divider bench).
+
+ngspice gave up on the last time point
+--------------------------------------
+
+At ff_85C_1v26 the divider deck stopped with "Timestep too small" at exactly its stop time of
+2.2 ns, in the input follower, in both runs. The run to 2.21 ns finishes. The stop time is
+arbitrary, so the deck now stops at 2.21 ns.

@@ -87,3 +87,32 @@ def test_range_known_answers(tmp_path):
 def test_bracket_step_refuses_rising_frequency():
     with pytest.raises(WaveformError, match="does not fall"):
         figures.bracket_step([0, 16, 31], [55e9, 60e9, 65e9])
+
+
+def divider_folder(folder, f_in=60e9, f_out=30e9, open_out=30e9):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = grid(3e-9)
+    source = 0.7 * numpy.sin(2 * math.pi * f_in * time)
+    write(folder / "divider_pads.data", time, source, 0.1 * numpy.sin(2 * math.pi * f_out * time))
+    write(folder / "divider_open.data", time, source, 0.3 * numpy.sin(2 * math.pi * open_out * time))
+    return folder
+
+
+def test_divider_known_answers(tmp_path):
+    found = figures.divider(divider_folder(tmp_path))
+    assert found["divide_ratio"] == pytest.approx(2.0, abs=1e-4)
+    assert found["f_out_ghz"] == pytest.approx(30.0, rel=1e-5)
+    assert found["divide_ratio_open"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_divider_ratio_is_input_over_output(tmp_path):
+    found = figures.divider(divider_folder(tmp_path, f_in=60e9, f_out=17.3e9, open_out=20e9))
+    assert found["divide_ratio"] == pytest.approx(60 / 17.3, rel=1e-4)
+    assert found["divide_ratio_open"] == pytest.approx(3.0, rel=1e-4)
+
+
+def test_divider_missing_open_run_fails(tmp_path):
+    folder = divider_folder(tmp_path)
+    (folder / "divider_open.data").unlink()
+    with pytest.raises(WaveformError, match="divider_open.data: no waveform file"):
+        figures.divider(folder)

@@ -1,4 +1,4 @@
-"""Figures of the lo and range benches, from the waveforms that their decks write.
+"""Figures of the lo, range and divider benches, from the waveforms that their decks write.
 
 Run as `python3 -m warpi.figures BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR."""
 
@@ -17,6 +17,7 @@ RANGE_CODES = (0, 16, 31)
 TARGET_HZ = 60e9
 FINAL_S = 1e-9
 RATIO_S = 3e-9
+DIVIDER_PERIODS = 30
 
 
 def lo(folder):
@@ -101,7 +102,19 @@ def range_(folder):
     return figures
 
 
-BENCHES = {"lo": lo, "range": range_}
+def divider(folder):
+    """Input and output frequency of the divider, with the tester's pads and with them open."""
+    figures = {}
+    for suffix, name in (("", "divider_pads.data"), ("_open", "divider_open.data")):
+        time, (input_diff, output_diff) = waveform.read(Path(folder) / name, 2)
+        f_in = waveform.frequency(time, input_diff, 1e-9, periods=DIVIDER_PERIODS)
+        f_out = waveform.frequency(time, output_diff, 1e-9, periods=DIVIDER_PERIODS)
+        figures[f"f_out{suffix}_ghz"] = f_out / 1e9
+        figures[f"divide_ratio{suffix}"] = f_in / f_out
+    return figures
+
+
+BENCHES = {"lo": lo, "range": range_, "divider": divider}
 
 
 def main(argv):
