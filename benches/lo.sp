@@ -12,8 +12,14 @@ Ren en_src en 1k
 
 * Start from noise, never a kick: a seeded random current across the collectors,
 * scaled below to the core's own noise density from .noise
-Vnoise noise_unit 0 TRRANDOM(1 0.5p 0 1 0)
+* The samples sit 0.13 ps off the picosecond grid, so no noise breakpoint falls on the stop
+* time, where ngspice otherwise gives up with a 1e-25 s step.
+Vnoise noise_unit 0 TRRANDOM(1 0.5p 0.13p 1 0)
 Bnoise xdut.c_p xdut.c_n I={inoise}*v(noise_unit)
+
+* The divider's latches also start from noise, at the thermal level of one 160 ohm load
+Vnoise_divider divider_unit 0 TRRANDOM(1 0.5p 0.13p 1 0)
+Bnoise_divider xdut.xdivider.m_p xdut.xdivider.m_n I=10u*v(divider_unit)
 Itest xdut.c_p xdut.c_n DC 0 AC 1
 
 .control

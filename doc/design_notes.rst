@@ -35,8 +35,8 @@ A large C1 took the tank away from the bank
 A 200 fF C1 put the oscillation near 33 GHz and a 60 to 90 fF C1 left the bank too small a share
 of the tank to reach the range. Cause: C1 sees the difference of collector and base, about 1.4
 times the collector swing, so it weighs about twice its value in the tank, and it is fixed. Fix:
-C1 is 15 fF, the windings are L1 = 43 pH and L2 = L1/5, and the bank carries most of the tank
-capacitance. Run: the range bench at tt_27C_1v20 gave 65.40, 60.00 and 55.69 GHz at codes 0, 16
+C1 is 15 fF, the windings were L1 = 43 pH and L2 = L1/5 (L1 is now 39.75 pH, below), and the bank
+carries most of the tank capacitance. Run: the range bench at tt_27C_1v20 gave 65.40, 60.00 and 55.69 GHz at codes 0, 16
 and 31 before the bias and divider cells existed, with stand-ins for them.
 
 Amplitude falls by half from code 0 to code 31
@@ -101,5 +101,16 @@ ngspice gave up on the last time point
 --------------------------------------
 
 At ff_85C_1v26 the divider deck stopped with "Timestep too small" at exactly its stop time of
-2.2 ns, in the input follower, in both runs. The run to 2.21 ns finishes. The stop time is
-arbitrary, so the deck now stops at 2.21 ns.
+2.2 ns, in both of its transients, and the lo deck did the same at 6 ns at tt_27C_1v20, code 0.
+Cause: the seeded noise sources put a breakpoint on every sample, and a sample that falls on the
+stop time, within rounding, leaves a final step of about 1e-25 s. Fix: the noise samples start
+0.13 ps (0.07 ps in the divider deck) off the picosecond grid, so none falls on a stop time.
+
+The divider started late in the whole macro
+-------------------------------------------
+
+In the first lo run at tt_27C_1v20, code 31, the divider's output stayed at exactly zero until
+about 4.5 ns and then divided, so divide_ratio over the last 3 ns read 0.67. Cause: the divider
+is symmetric and only the core was seeded with noise, so it waited for rounding to tip its
+latches. Fix: the lo and trim decks seed the master latch with noise at the thermal level of one
+latch load, as the divider's own deck already did.

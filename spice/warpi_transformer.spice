@@ -2,7 +2,7 @@
 * The kit's inductor has no model, so this stays a SPICE model outside the drawn core.
 
 .subckt warpi_transformer c_p c_n b_p b_n vdd vbb
-.param l1=43p l2={l1/5} k=0.85 q=10 f_q=60e9
+.param l1=39.75p l2={l1/5} k=0.85 q=10 f_q=60e9
 
 * series R sets Q = 10 at 60 GHz
 .param r1={2*3.14159265359*f_q*l1/q} r2={2*3.14159265359*f_q*l2/q}

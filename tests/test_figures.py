@@ -89,12 +89,14 @@ def test_bracket_step_refuses_rising_frequency():
         figures.bracket_step([0, 16, 31], [55e9, 60e9, 65e9])
 
 
-def divider_folder(folder, f_in=60e9, f_out=30e9, open_out=30e9):
+def divider_folder(folder, f_in=60e9, f_out=30e9, open_out=30e9, t_out=0.6e-9):
     folder.mkdir(parents=True, exist_ok=True)
-    time = grid(3e-9)
+    time = grid(3.2e-9)
     source = 0.7 * numpy.sin(2 * math.pi * f_in * time)
-    write(folder / "divider_pads.data", time, source, 0.1 * numpy.sin(2 * math.pi * f_out * time))
-    write(folder / "divider_open.data", time, source, 0.3 * numpy.sin(2 * math.pi * open_out * time))
+    enable = numpy.clip((time - 0.1e-9) / 50e-12, 0, 1) * 1.2
+    envelope = numpy.clip((time - 0.125e-9) / t_out, 0, 1)
+    write(folder / "divider_pads.data", time, source, 0.1 * envelope * numpy.sin(2 * math.pi * f_out * time), enable)
+    write(folder / "divider_open.data", time, source, 0.3 * envelope * numpy.sin(2 * math.pi * open_out * time), enable)
     return folder
 
 
@@ -103,6 +105,7 @@ def test_divider_known_answers(tmp_path):
     assert found["divide_ratio"] == pytest.approx(2.0, abs=1e-4)
     assert found["f_out_ghz"] == pytest.approx(30.0, rel=1e-5)
     assert found["divide_ratio_open"] == pytest.approx(2.0, abs=1e-4)
+    assert found["t90_ns"] == pytest.approx(0.54, abs=0.02)
 
 
 def test_divider_ratio_is_input_over_output(tmp_path):
@@ -116,3 +119,29 @@ def test_divider_missing_open_run_fails(tmp_path):
     (folder / "divider_open.data").unlink()
     with pytest.raises(WaveformError, match="divider_open.data: no waveform file"):
         figures.divider(folder)
+
+
+def common_mode_folder(folder, ratio, differential=1e-6):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = grid(0.6e-9, step=0.1e-12)
+    after = numpy.clip(time - 0.1e-9, 0, None)
+    rate = math.log(ratio) / 0.22e-9
+    ring = 0.02 * numpy.exp(rate * after) * numpy.sin(2 * math.pi * 70e9 * after)
+    settle = 0.01 * (1 - numpy.exp(-after / 2e-9))
+    write(folder / "common_mode.data", time, 1.0 + settle + ring, differential * numpy.sin(2 * math.pi * 60e9 * time))
+    return folder
+
+
+def test_common_mode_known_ratios(tmp_path):
+    assert figures.common_mode(common_mode_folder(tmp_path / "a", 0.5))["cm_ratio"] == pytest.approx(0.5, rel=0.05)
+    assert figures.common_mode(common_mode_folder(tmp_path / "b", 2.0))["cm_ratio"] == pytest.approx(2.0, rel=0.05)
+
+
+def test_common_mode_refuses_a_running_differential_mode(tmp_path):
+    with pytest.raises(WaveformError, match="differential mode"):
+        figures.common_mode(common_mode_folder(tmp_path, 0.5, differential=0.1))
+
+
+def test_common_mode_missing_waveform_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no waveform file"):
+        figures.common_mode(tmp_path)

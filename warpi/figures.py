@@ -18,6 +18,10 @@ TARGET_HZ = 60e9
 FINAL_S = 1e-9
 RATIO_S = 3e-9
 DIVIDER_PERIODS = 30
+DIVIDER_FROM_S = 1.4e-9
+CM_EARLY_S = (0.12e-9, 0.34e-9)
+CM_LATE_S = (0.34e-9, 0.56e-9)
+CM_DIFFERENTIAL_SHARE = 0.2
 
 
 def lo(folder):
@@ -103,18 +107,46 @@ def range_(folder):
 
 
 def divider(folder):
-    """Input and output frequency of the divider, with the tester's pads and with them open."""
+    """Input and output frequency of the divider and its start from en, with the tester's pads and with them open."""
     figures = {}
     for suffix, name in (("", "divider_pads.data"), ("_open", "divider_open.data")):
-        time, (input_diff, output_diff) = waveform.read(Path(folder) / name, 2)
-        f_in = waveform.frequency(time, input_diff, 1e-9, periods=DIVIDER_PERIODS)
-        f_out = waveform.frequency(time, output_diff, 1e-9, periods=DIVIDER_PERIODS)
+        time, (input_diff, output_diff, enable) = waveform.read(Path(folder) / name, 3)
+        f_in = waveform.frequency(time, input_diff, DIVIDER_FROM_S, periods=DIVIDER_PERIODS)
+        f_out = waveform.frequency(time, output_diff, DIVIDER_FROM_S, periods=DIVIDER_PERIODS)
+        t_en = waveform.first_crossing(time, enable, enable[-1] / 2)
+        final = waveform.amplitude(time, output_diff, DIVIDER_FROM_S)
         figures[f"f_out{suffix}_ghz"] = f_out / 1e9
         figures[f"divide_ratio{suffix}"] = f_in / f_out
+        figures[f"t90{suffix}_ns"] = (waveform.envelope_reaches(time, output_diff, 0.9 * final, t_en) - t_en) * 1e9
     return figures
 
 
-BENCHES = {"lo": lo, "range": range_, "divider": divider}
+def ring_amplitude(time, value, start, stop):
+    """Half the peak-to-peak of a ringing signal about its own straight-line trend in the window."""
+    time, value = waveform.window(time, value, start, stop)
+    trend = numpy.polyval(numpy.polyfit(time - start, value, 1), time - start)
+    residual = value - trend
+    return (residual.max() - residual.min()) / 2
+
+
+def common_mode(folder):
+    """Growth of the common-mode ring after an equal kick at both collectors.
+
+    The ratio of its amplitude in the later window to the earlier one is below 1 when the
+    common-mode loop gain is below 1. The differential mode must still be at rest, or the
+    common mode seen is the oscillation's own second harmonic."""
+    time, (common, differential) = waveform.read(Path(folder) / "common_mode.data", 2)
+    early = ring_amplitude(time, common, *CM_EARLY_S)
+    late = ring_amplitude(time, common, *CM_LATE_S)
+    if early <= 0:
+        raise WaveformError("the common mode does not ring after the kick")
+    started = numpy.abs(waveform.window(time, differential, CM_EARLY_S[0], CM_LATE_S[1])[1]).max()
+    if started > CM_DIFFERENTIAL_SHARE * early:
+        raise WaveformError(f"the differential mode reached {started * 1e3:.3g} mV, so the common-mode ring is not alone")
+    return {"cm_ratio": late / early, "cm_early_mv": early * 1e3, "dm_peak_mv": started * 1e3}
+
+
+BENCHES = {"lo": lo, "range": range_, "divider": divider, "common_mode": common_mode}
 
 
 def main(argv):

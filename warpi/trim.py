@@ -14,8 +14,9 @@ CODES = range(32)
 
 # The tester knows only the typical part. Until the model exists, its code table is the
 # straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
-# --corner tt_27C_1v20, schematic), and its slope is (f_code31 - f_code0)/31 of that run.
-TYPICAL_F_HZ = {0: 65.9087e9, 16: 60.3187e9, 31: 56.1996e9}
+# --corner tt_27C_1v20, schematic, L1 = 39.75 pH, 1.55 um bank units), and its slope is
+# (f_code31 - f_code0)/31 of that run.
+TYPICAL_F_HZ = {0: 65.5108e9, 16: 59.8439e9, 31: 55.5366e9}
 
 
 def typical_line():
@@ -61,6 +62,10 @@ DECK = """
 Ven en_src 0 {{vdd}}
 Ren en_src en 1k
 Ikick xdut.c_p xdut.c_n PWL(0 0 1p 100u 2p 0)
+
+* the divider's latches start from noise, sampled off the stop time's picosecond grid
+Vnoise_divider divider_unit 0 TRRANDOM(1 0.5p 0.13p 1 0)
+Bnoise_divider xdut.xdivider.m_p xdut.xdivider.m_n I=10u*v(divider_unit)
 
 .control
 save v(div_p) v(div_n)

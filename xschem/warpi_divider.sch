@@ -42,25 +42,25 @@ T {Clock coupling and tail gate bias} 700 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=Cc_mt model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l17 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 700 -270 0 1 {name=l18 sig_type=std_logic lab=g_mt}
-C {sg13g2_pr/rppd.sym} 780 -300 0 0 {name=Rb_mt w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -300 0 0 {name=Rb_mt w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -330 0 1 {name=l19 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 780 -270 0 1 {name=l20 sig_type=std_logic lab=g_mt}
 C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cc_mh model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 1 {name=l21 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 900 -270 0 1 {name=l22 sig_type=std_logic lab=g_mh}
-C {sg13g2_pr/rppd.sym} 980 -300 0 0 {name=Rb_mh w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 -300 0 0 {name=Rb_mh w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 -330 0 1 {name=l23 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 980 -270 0 1 {name=l24 sig_type=std_logic lab=g_mh}
 C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=Cc_st model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l25 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 1100 -270 0 1 {name=l26 sig_type=std_logic lab=g_st}
-C {sg13g2_pr/rppd.sym} 1180 -300 0 0 {name=Rb_st w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1180 -300 0 0 {name=Rb_st w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 -330 0 1 {name=l27 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 1180 -270 0 1 {name=l28 sig_type=std_logic lab=g_st}
 C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Cc_sh model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l29 sig_type=std_logic lab=ck_p}
 C {lab_pin.sym} 1300 -270 0 1 {name=l30 sig_type=std_logic lab=g_sh}
-C {sg13g2_pr/rppd.sym} 1380 -300 0 0 {name=Rb_sh w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 -300 0 0 {name=Rb_sh w=0.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 -330 0 1 {name=l31 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 1380 -270 0 1 {name=l32 sig_type=std_logic lab=g_sh}
 T {Master latch, tracks while ck_p is high} 0 20 0 0 0.2 0.2 {}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 900 730 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {Nx=1 at 1.5 mA, near peak fT} -20 -255 0 0 0.15 0.15 {}
 T {1.5 mA pull-down, slews ck at 60 GHz} -20 -105 0 0 0.15 0.15 {}
 T {96 fF, about 3x the tail gate} 680 -255 0 0 0.15 0.15 {}
-T {10 kohm, passes the en_buf bias, blocks ck} 760 -255 0 0 0.15 0.15 {}
+T {About 500 ohm, 18x the coupling reactance; a 10 kohm bias took 3 ns to settle after en} 760 -255 0 0 0.15 0.15 {}
 T {160 ohm, 250 mV swing, fast at ss} -20 145 0 0 0.15 0.15 {}
 T {Nx=1 at about 1 mA, near peak fT} -20 295 0 0 0.15 0.15 {}
 T {20u, 0.6 mA mean, clocked by its gate} 55 445 0 0 0.15 0.15 {}
