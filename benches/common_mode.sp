@@ -7,10 +7,14 @@ Warpi common-mode bench: the core's response to an equal kick at both collectors
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
-* The same 2 fC pulse into both collectors excites the common mode alone. The differential
-* mode is left at rest, so it grows only from rounding and stays small in the first 0.6 ns.
+* The same 2 fC pulse into both collectors excites the common mode alone
 Ikick_p xdut.c_p 0 PWL(0 0 100p 0 101p 2m 102p 0)
 Ikick_n xdut.c_n 0 PWL(0 0 100p 0 101p 2m 102p 0)
+
+* The differential mode would grow from rounding within 0.5 ns. A resistor across the
+* collectors carries no common-mode current, so it holds the differential mode at rest and
+* leaves the common-mode loop as it is at the balanced operating point that enable starts from.
+Rdamp xdut.c_p xdut.c_n 30
 
 .control
 set num_threads=1

@@ -109,8 +109,13 @@ stop time, within rounding, leaves a final step of about 1e-25 s. Fix: the noise
 The divider started late in the whole macro
 -------------------------------------------
 
-In the first lo run at tt_27C_1v20, code 31, the divider's output stayed at exactly zero until
-about 4.5 ns and then divided, so divide_ratio over the last 3 ns read 0.67. Cause: the divider
-is symmetric and only the core was seeded with noise, so it waited for rounding to tip its
-latches. Fix: the lo and trim decks seed the master latch with noise at the thermal level of one
-latch load, as the divider's own deck already did.
+In the first lo run at tt_27C_1v20 the divider's output stayed at exactly zero until about 4 ns
+after enable and then divided, so divide_ratio over the last 3 ns read 2.34 at both codes. The
+divider's own deck had shown no such delay because en_buf was steady from the start there.
+Cause: each clocked tail's gate is biased from en_buf through its rppd and its 96 fF coupling
+capacitor, and with 10 kohm that network took about 3 ns to settle after enable, so the tails
+stayed too weak to latch. The divider's block deck with a stepped en_buf started at 1.27, 0.89 and
+0.67 ns with 2 kohm, 1 kohm and 500 ohm bias resistors. Fix: about 500 ohm (0.5 um by 1 um),
+still 18 times the capacitor's reactance at 60 GHz. The lo and trim decks also seed the master
+latch with noise at the thermal level of one latch load, since a symmetric deck waits for rounding.
+The divider's deck now uses the macro's bias cell and steps en, and prints t90_ns.
