@@ -75,8 +75,8 @@ The divider's latches did not regenerate
 The first divider gave 17.3 GHz for a 60 GHz input (ratio 3.47) with 1.8 mV at the pads. Cause:
 the 5 um clocked tails sat in triode with 0.37 V across them and carried 0.17 mA each, so the hold
 pair's loop gain was about 0.8 and the latches never latched. Fix: 20 um tails (about 0.6 mA each
-at the en_buf level) and 96 fF coupling capacitors, three times the larger gate, so most of the
-clock reaches it. Runs: the divider bench at tt_27C_1v20, before and after.
+at the en_buf level) and 96 fF coupling capacitors, so most of the clock reaches the gate. The tails
+were widened again later (below). Runs: the divider bench at tt_27C_1v20, before and after.
 
 The divider stopped dividing above 60 GHz at the slow corner
 ------------------------------------------------------------
@@ -119,3 +119,27 @@ stayed too weak to latch. The divider's block deck with a stepped en_buf started
 still 18 times the capacitor's reactance at 60 GHz. The lo and trim decks also seed the master
 latch with noise at the thermal level of one latch load, since a symmetric deck waits for rounding.
 The divider's deck now uses the macro's bias cell and steps en, and prints t90_ns.
+
+The divider free-ran at the slow corner at code 0
+-------------------------------------------------
+
+In the lo bench at ss_0C_1v14, code 0 (63.6 GHz), the divider's output ran at about 25.6 GHz
+instead of 31.8 GHz, so divide_ratio read 2.48. The divider's deck had divided up to 67 GHz at this
+corner with a stand-in en_buf of 0.64 V, but with the macro's own bias in the deck it failed the
+same way at 64 GHz (26.3 GHz out, 5.5 mA). Cause: the macro's en_buf is lower, so the 20 um clocked
+tails carried too little current for the latches to follow the clock. Fix: 40 um tails. The
+divider's deck then divides at 64 GHz at ss_0C_1v14 (6.6 mA) and at 68 GHz at ff_85C_1v26.
+
+Open at the slow corner: code 31 hardly starts
+----------------------------------------------
+
+Open. In the lo bench at ss_0C_1v14, code 31, the LO swing is 2 mV after 6 ns (t90 4.8 ns).
+The tank resistance is lowest at code 31 (see the note on amplitude against code), and 3 mA of
+tail current at 0 C and 1.14 V leaves a small-signal loop gain near one. More tail current at
+high codes, or a flatter tank resistance, would mend this together with lo_swing.
+
+Open at the fast corner: peak Vce 1.517 V at code 0
+---------------------------------------------------
+
+Open. At ff_85C_1v26, code 0, the core's off transistor sees 1.517 V, over the 1.5 V row, while
+code 31 reaches only 1.34 V. It is the same spread of amplitude over code as above.

@@ -35,14 +35,18 @@ figure stands in ``signoff/pending``.
      - The divider has its own followers; the LO followers have switched current-source
        pull-downs.
      - lo bench prints ``swing_mv``, ``lo_p/n_min_v`` and ``pulldown_p/n_min_ma``. Still open:
-       the first cut gives about 350 mV at typical, code 16 (lo_swing is pending).
+       the schematic gives 229 to 315 mV at tt_27C_1v20 and 347 to 409 mV at ff_85C_1v26, and
+       the buffer passes only about 0.37 of the collector swing at code 0, where its falling edge
+       is slew-limited (lo_swing is pending).
    * - DR4
      - The range missed the centre and left no trim margin at ss.
      - serious
      - Code 16 near 59.65 GHz, code 0 at least 65.3 GHz and code 31 at most 55.5 GHz at
        typical; frequency measured to 10 MHz over at least 100 periods at 0.1 ps.
-     - range bench prints the three codes and ``step_near_60ghz_mhz`` at every corner. The
-       halved-step run is not made yet (pending).
+     - range bench at every corner: 65.51, 59.84 and 55.54 GHz at tt_27C_1v20, code 0 at
+       63.50 GHz at ss_0C_1v14 and code 31 at 58.04 GHz at ff_85C_1v26. The step near 60 GHz is
+       317 MHz at typical but 381 MHz at ss_0C_1v14, over the 350 MHz that the plan allows
+       (pending).
    * - DR5
      - One fitted scalar could not give the model's 0.3 % and its slope misled the trim.
      - serious
@@ -76,8 +80,10 @@ figure stands in ``signoff/pending``.
    * - Open pads
      - In service the divider's open-collector outputs have no load.
      - serious
-     - Not built yet: on-chip pull-ups and a pads-open frequency check after trim are pending.
-     - pending
+     - 150 ohm rppd pull-ups from each pad to vdd keep the output pair out of saturation.
+     - The divider bench runs with the pads attached and open and prints ``divide_ratio`` and
+       ``divide_ratio_open``. The LO frequency with the pads open after trim is not measured
+       yet (pending).
    * - Bank wiring
      - Range rows on a drawn core with a schematic bank miss the bank's wiring.
      - serious
@@ -89,5 +95,6 @@ figure stands in ``signoff/pending``.
      - serious
      - The vbb decoupling sits on the bias side of a series resistor, which damps only the common
        mode at the centre tap; the core tail is a current source.
-     - Core runs at typical with codes from empty to full bank gave a common to differential
-       ratio under 0.15. A common-mode figure at codes 0 and 31 at every corner is pending.
+     - common_mode bench at codes 0 and 31 at every corner, row ``common_mode_decays`` of the
+       project's configuration. At tt_27C_1v20 the ring's later amplitude is 0.018 (code 0) and
+       0.020 (code 31) of its earlier one.

@@ -149,6 +149,12 @@ def common_mode(folder):
 BENCHES = {"lo": lo, "range": range_, "divider": divider, "common_mode": common_mode}
 
 
+def report(figures):
+    """Print each figure as the sign-off reads it, name = number."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv):
     if len(argv) < 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m warpi.figures {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
@@ -162,8 +168,7 @@ def main(argv):
     except WaveformError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -6,6 +6,7 @@ again, and moves at most one code to the neighbour that it predicts to be nearer
 import sys
 
 from . import waveform
+from .figures import report
 from .ngspice import SimulationError, fixture_deck, run
 
 TARGET_HZ = 60e9
@@ -104,8 +105,7 @@ def main():
     except (SimulationError, waveform.WaveformError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -80,9 +80,9 @@ C {lab_pin.sym} 170 220 0 1 {name=l41 sig_type=std_logic lab=m_p}
 C {lab_pin.sym} 130 250 0 0 {name=l42 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 170 280 0 1 {name=l43 sig_type=std_logic lab=e_mt}
 C {lab_pin.sym} 170 250 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 75 400 0 0 {name=Mmt l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 75 400 0 0 {name=Mmt l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {lab_pin.sym} 95 370 0 1 {name=l45 sig_type=std_logic lab=e_mt}
 C {lab_pin.sym} 55 400 0 0 {name=l46 sig_type=std_logic lab=g_mt}
 C {lab_pin.sym} 95 430 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -97,9 +97,9 @@ C {lab_pin.sym} 520 220 0 1 {name=l53 sig_type=std_logic lab=m_p}
 C {lab_pin.sym} 480 250 0 0 {name=l54 sig_type=std_logic lab=m_n}
 C {lab_pin.sym} 520 280 0 1 {name=l55 sig_type=std_logic lab=e_mh}
 C {lab_pin.sym} 520 250 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 425 400 0 0 {name=Mmh l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 425 400 0 0 {name=Mmh l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {lab_pin.sym} 445 370 0 1 {name=l57 sig_type=std_logic lab=e_mh}
 C {lab_pin.sym} 405 400 0 0 {name=l58 sig_type=std_logic lab=g_mh}
 C {lab_pin.sym} 445 430 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -121,9 +121,9 @@ C {lab_pin.sym} 970 220 0 1 {name=l69 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 930 250 0 0 {name=l70 sig_type=std_logic lab=m_n}
 C {lab_pin.sym} 970 280 0 1 {name=l71 sig_type=std_logic lab=e_st}
 C {lab_pin.sym} 970 250 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 875 400 0 0 {name=Mst l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 875 400 0 0 {name=Mst l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {lab_pin.sym} 895 370 0 1 {name=l73 sig_type=std_logic lab=e_st}
 C {lab_pin.sym} 855 400 0 0 {name=l74 sig_type=std_logic lab=g_st}
 C {lab_pin.sym} 895 430 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -138,9 +138,9 @@ C {lab_pin.sym} 1320 220 0 1 {name=l81 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 1280 250 0 0 {name=l82 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 1320 280 0 1 {name=l83 sig_type=std_logic lab=e_sh}
 C {lab_pin.sym} 1320 250 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1225 400 0 0 {name=Msh l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1225 400 0 0 {name=Msh l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {lab_pin.sym} 1245 370 0 1 {name=l85 sig_type=std_logic lab=e_sh}
 C {lab_pin.sym} 1205 400 0 0 {name=l86 sig_type=std_logic lab=g_sh}
 C {lab_pin.sym} 1245 430 0 1 {name=l87 sig_type=std_logic lab=vss}
@@ -197,11 +197,11 @@ C {lab_pin.sym} 900 730 0 1 {name=l120 sig_type=std_logic lab=vss}
 
 T {Nx=1 at 1.5 mA, near peak fT} -20 -255 0 0 0.15 0.15 {}
 T {1.5 mA pull-down, slews ck at 60 GHz} -20 -105 0 0 0.15 0.15 {}
-T {96 fF, about 3x the tail gate} 680 -255 0 0 0.15 0.15 {}
+T {96 fF, about twice the 40u gate, so most of ck reaches it} 680 -255 0 0 0.15 0.15 {}
 T {About 500 ohm, 18x the coupling reactance; a 10 kohm bias took 3 ns to settle after en} 760 -255 0 0 0.15 0.15 {}
 T {160 ohm, 250 mV swing, fast at ss} -20 145 0 0 0.15 0.15 {}
 T {Nx=1 at about 1 mA, near peak fT} -20 295 0 0 0.15 0.15 {}
-T {20u, 0.6 mA mean, clocked by its gate} 55 445 0 0 0.15 0.15 {}
+T {40u: at ss the macro's en_buf leaves 20u too weak above 60 GHz} 55 445 0 0 0.15 0.15 {}
 T {Nx=2 for 2 mA into the pads} 1680 295 0 0 0.15 0.15 {}
 T {2 mA tail, DC from en_buf} 1755 445 0 0 0.15 0.15 {}
 T {Pad pull-ups, 150 ohm: the output pair stays out of saturation with the pads open} 1960 20 0 0 0.2 0.2 {}

@@ -1,0 +1,121 @@
+# Warpi
+
+Warpi is a 60 GHz local-oscillator hard macro for a 57 to 64 GHz short-range transceiver on IHP
+SG13G2. It runs from one 1.14 to 1.26 V supply over 0 to 85 C. The core is a differential
+transformer-coupled pi-network oscillator built on npn13G2 HBTs, after "Transformer-coupled
+pi-network differential CMOS oscillator circuit topology" (sections 2 and 3). A 5-bit
+switched-capacitor bank trims it to 60.00 GHz in production, an emitter-follower buffer drives the
+mixer's LO port, and a CML divide-by-2 gives the tester a 30 GHz output.
+
+This is a first cut on schematics. Nothing is drawn yet, and several rows of the specification
+are still missed at the corners (see the table and `signoff/pending`).
+
+```
+                 vdd                         vbb
+                  |                           |
+          +-------+---------------------------+-------+
+          |  warpi_transformer: L1 pair, L2 pair,      |   lumped model
+          |  k = 0.85, Q = 10 at 60 GHz                |
+          +---+-------+-------------------+-------+----+
+             c_p     c_n                 b_p     b_n
+              |       |                   |       |
+          +---+-------+-------------------+-------+----+
+ en_buf ->|  warpi_core: Q1 Q2, C1 pair, tail           |
+          +---+-------+--------------------------------+
+              |       |
+  code ---->  warpi_bank (C2), across c_p and c_n
+              |       |
+              +--> warpi_buffer --> lo_p, lo_n --> mixer LO input
+              |
+              +--> warpi_divider --> div_p, div_n --> tester pads
+
+  iref, en --> warpi_bias --> vbb (L2 centre tap), vbn, en_buf
+```
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | 1.14 to 1.26 V |
+| iref | input | 100 uA reference current sunk into the macro, pin near 0.4 V |
+| en | input | CMOS level, high enables the core, buffer and divider |
+| code4 ... code0 | input | CMOS trim code, code4 is the MSB, code 0 is the highest frequency |
+| lo_p, lo_n | output | LO to the mixer, emitter followers |
+| div_p, div_n | output | f0/2 to the tester, open collector with 150 ohm on-chip pull-ups |
+
+## Results
+
+Every figure below is from a schematic simulation (no layout exists yet) with `signoff sim
+signoff/warpi.toml BENCH --corner CORNER -j 1`, on the sources of this commit unless the run
+column says otherwise. The lo rows take the worse of codes 0 and 31. "met" and "missed" are
+against the specification's limit.
+
+| Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 | Run |
+| --- | --- | --- | --- | --- | --- |
+| range_top, code 0 | at least 61.5 GHz | 65.51 met | 63.50 met | 66.75 met | range |
+| range_bottom, code 31 | at most 58.5 GHz | 55.54 met | 52.90 met | 58.04 met | range |
+| centre_typical, code 16 | 59 to 61 GHz at tt | 59.84 met | | | range |
+| trim_error | within 200 MHz | TRIM_TT | TRIM_SS | TRIM_FF | trim |
+| trim_error_mismatch, 5 samples | within 200 MHz | TRIM_MM | | | trim |
+| phase_noise, estimate | at most -84 dBc/Hz | PN_TT | PN_SS | PN_FF | phase_noise |
+| phase_noise_stretch | at most -90 dBc/Hz at tt | PN_TT | | | phase_noise |
+| startup, t90 from en | at most 3 ns | 1.36 met | 4.81 missed | 0.86 met | lo |
+| lo_swing | at least 400 mV | 229 missed | 2.2 missed | 347 missed | lo |
+| vce_peak | at most 1.5 V at ff | | | 1.517 missed | lo |
+| power | at most 32 mW at tt | 21.9 met | | | lo |
+| divides | 1.995 to 2.005 | 2.000 met | 2.479 missed | 2.000 met | lo |
+| bias_startup | at most 20 ns | BIAS_TT | BIAS_SS | BIAS_FF | bias |
+| model_agreement | at most 0.3 % | not built | not built | not built | model |
+| drift_stretch | within 300 MHz | not built | | | model |
+| common_mode_decays (own row) | below 1 | CM_TT | CM_SS | CM_FF | common_mode |
+
+The ranges were run before the divider's tail bias resistors went from 10 kohm to about 500 ohm,
+which changes no capacitance on the tank. At ss_0C_1v14, code 31 barely oscillates within the
+6 ns of the lo bench, which is why its swing is 2 mV. The first trim step at every corner uses a
+code slope from the typical range run, because the model that should supply it is not built.
+
+## Use
+
+The project needs `signoff`, the sign-off command of this machine, with ngspice, xschem and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+
+| Command | What it does |
+| --- | --- |
+| `make sim CORNER=ss_0C_1v14` | runs the trim procedure at that corner, then the lo bench at the code it found |
+| `make check` | netlists every schematic, runs the unit tests, then `signoff run` on each configuration |
+| `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors |
+| `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing |
+| `make test` | the unit tests of the measurement code |
+
+CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
+`signoff/pending` and calls `make check`.
+
+## Benches
+
+| Bench | Deck | Figures |
+| --- | --- | --- |
+| lo | whole macro from en, noise-seeded, 6 ns at 0.2 ps | t90_ns, swing_mv, vce_peak_v, power_mw, divide_ratio and the design review's figures |
+| range | codes 0, 16 and 31 from a small kick, 3 ns at 0.1 ps | f_code0_ghz, f_code16_ghz, f_code31_ghz, step_near_60ghz_mhz |
+| trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro | error_mhz, code, first_step_code |
+| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases with .noise | pn_1mhz_dbc (an estimate) |
+| bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
+| common_mode | equal kick at both collectors, differential mode held at rest | cm_ratio |
+| divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
+| buffer | the buffer alone into the mixer load | swing_mv, pulldown_min_ma, cin_ff |
+
+The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the noise
+current density at the tank comes from .noise at the enabled operating point and is combined
+with the impulse sensitivity function, taken as stationary.
+
+## Files
+
+| Path | Contents |
+| --- | --- |
+| xschem/ | the five leaf cells and the bank unit |
+| spice/ | the top level and the transformer model |
+| benches/ | ngspice decks and the shared bench loads (fixture.spice) |
+| warpi/ | measurement code: crossings, figures, trim procedure, phase-noise estimate |
+| tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review table and design notes |
