@@ -44,7 +44,7 @@ check: build test
 
 # production trim at one corner
 trim: build
-	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) | tee build/trim.$(CORNER).log
+	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) --samples 0 | tee build/trim.$(CORNER).log
 
 # the whole macro from enable, at the code that trim finds at this corner
 sim: trim

@@ -127,8 +127,14 @@ In the lo bench at ss_0C_1v14, code 0 (63.6 GHz), the divider's output ran at ab
 instead of 31.8 GHz, so divide_ratio read 2.48. The divider's deck had divided up to 67 GHz at this
 corner with a stand-in en_buf of 0.64 V, but with the macro's own bias in the deck it failed the
 same way at 64 GHz (26.3 GHz out, 5.5 mA). Cause: the macro's en_buf is lower, so the 20 um clocked
-tails carried too little current for the latches to follow the clock. Fix: 40 um tails. The
-divider's deck then divides at 64 GHz at ss_0C_1v14 (6.6 mA) and at 68 GHz at ff_85C_1v26.
+tails carried too little current for the latches to follow the clock. First fix: 40 um tails. The
+divider's deck then divided at 64 GHz at ss_0C_1v14 (6.6 mA) and at 68 GHz at ff_85C_1v26, but the
+lo bench still read 2.043 at ss_0C_1v14, code 0, and the deck failed at 66 GHz (2.30). A second
+try, latch loads of about 120 ohm (l = 0.75 um), divided at 66 GHz in the deck and at code 0 in
+the lo bench at ss_0C_1v14, but the lower gain let the latches free-run on the small clock of
+code 31: 1.951 at ss_0C_1v14 and 1.831 at ff_85C_1v26. It was taken back to 160 ohm, which misses
+only ss_0C_1v14 at code 0. Both failures come from the core's small amplitude at high codes and
+from the lower en_buf, so the divider stays open with the amplitude work (divides is pending).
 
 Open at the slow corner: code 31 hardly starts
 ----------------------------------------------
@@ -143,3 +149,14 @@ Open at the fast corner: peak Vce 1.517 V at code 0
 
 Open. At ff_85C_1v26, code 0, the core's off transistor sees 1.517 V, over the 1.5 V row, while
 code 31 reaches only 1.34 V. It is the same spread of amplitude over code as above.
+
+The common-mode figure refused the fast corner
+----------------------------------------------
+
+The first common-mode post required the differential mode to stay under a fifth of the common
+mode's first ring. At ff_85C_1v26 it refused both codes, with 1.7 mV of steady differential signal
+against a 4.9 mV ring. Cause: with no clock the divider free-runs and kicks back unevenly into the
+collectors, while the 30 ohm across the collectors keeps the differential mode itself from growing.
+Fix: the guard now refuses a differential part over half the first ring, which a starting
+oscillation passes within the window, and the unit tests cover a large, a growing and a small
+steady differential part.

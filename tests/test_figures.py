@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from signals import grid, write
-from warpi import figures
+from warpi import figures, waveform
 from warpi.waveform import WaveformError
 
 F_LO = 60e9
@@ -137,9 +137,23 @@ def test_common_mode_known_ratios(tmp_path):
     assert figures.common_mode(common_mode_folder(tmp_path / "b", 2.0))["cm_ratio"] == pytest.approx(2.0, rel=0.05)
 
 
-def test_common_mode_refuses_a_running_differential_mode(tmp_path):
+def test_common_mode_refuses_a_large_differential_mode(tmp_path):
     with pytest.raises(WaveformError, match="differential mode"):
         figures.common_mode(common_mode_folder(tmp_path, 0.5, differential=0.1))
+
+
+def test_common_mode_refuses_a_growing_differential_mode(tmp_path):
+    folder = common_mode_folder(tmp_path, 0.5)
+    time, (common, _) = waveform.read(folder / "common_mode.data", 2)
+    growing = 1e-4 * numpy.exp(time / 0.1e-9) * numpy.sin(2 * math.pi * 60e9 * time)
+    write(folder / "common_mode.data", time, common, growing)
+    with pytest.raises(WaveformError, match="differential mode"):
+        figures.common_mode(folder)
+
+
+def test_common_mode_accepts_a_small_steady_differential_part(tmp_path):
+    found = figures.common_mode(common_mode_folder(tmp_path, 0.5, differential=2e-3))
+    assert found["cm_ratio"] == pytest.approx(0.5, rel=0.05)
 
 
 def test_common_mode_missing_waveform_fails(tmp_path):

@@ -199,7 +199,7 @@ T {Nx=1 at 1.5 mA, near peak fT} -20 -255 0 0 0.15 0.15 {}
 T {1.5 mA pull-down, slews ck at 60 GHz} -20 -105 0 0 0.15 0.15 {}
 T {96 fF, about twice the 40u gate, so most of ck reaches it} 680 -255 0 0 0.15 0.15 {}
 T {About 500 ohm, 18x the coupling reactance; a 10 kohm bias took 3 ns to settle after en} 760 -255 0 0 0.15 0.15 {}
-T {160 ohm, 250 mV swing, fast at ss} -20 145 0 0 0.15 0.15 {}
+T {160 ohm: 120 ohm free-runs at code 31 at ss and ff} -20 145 0 0 0.15 0.15 {}
 T {Nx=1 at about 1 mA, near peak fT} -20 295 0 0 0.15 0.15 {}
 T {40u: at ss the macro's en_buf leaves 20u too weak above 60 GHz} 55 445 0 0 0.15 0.15 {}
 T {Nx=2 for 2 mA into the pads} 1680 295 0 0 0.15 0.15 {}
