@@ -35,7 +35,7 @@ figure stands in ``signoff/pending``.
      - The divider has its own followers; the LO followers have switched current-source
        pull-downs.
      - lo bench prints ``swing_mv``, ``lo_p/n_min_v`` and ``pulldown_p/n_min_ma``. Still open:
-       the schematic gives 229 to 315 mV at tt_27C_1v20 and 347 to 409 mV at ff_85C_1v26, and
+       the schematic gives 221 to 308 mV at tt_27C_1v20 and 338 to 402 mV at ff_85C_1v26, and
        the buffer passes only about 0.37 of the collector swing at code 0, where its falling edge
        is slew-limited (lo_swing is pending).
    * - DR4
@@ -43,9 +43,9 @@ figure stands in ``signoff/pending``.
      - serious
      - Code 16 near 59.65 GHz, code 0 at least 65.3 GHz and code 31 at most 55.5 GHz at
        typical; frequency measured to 10 MHz over at least 100 periods at 0.1 ps.
-     - range bench at every corner: 65.51, 59.84 and 55.54 GHz at tt_27C_1v20, code 0 at
-       63.50 GHz at ss_0C_1v14 and code 31 at 58.04 GHz at ff_85C_1v26. The step near 60 GHz is
-       317 MHz at typical but 381 MHz at ss_0C_1v14, over the 350 MHz that the plan allows
+     - range bench at every corner: 65.53, 59.81 and 55.49 GHz at tt_27C_1v20, code 0 at
+       63.49 GHz at ss_0C_1v14 and code 31 at 58.03 GHz at ff_85C_1v26. The step near 60 GHz is
+       319 MHz at typical but 385 MHz at ss_0C_1v14, over the 350 MHz that the plan allows
        (pending).
    * - DR5
      - One fitted scalar could not give the model's 0.3 % and its slope misled the trim.
@@ -96,5 +96,5 @@ figure stands in ``signoff/pending``.
      - The vbb decoupling sits on the bias side of a series resistor, which damps only the common
        mode at the centre tap; the core tail is a current source.
      - common_mode bench at codes 0 and 31 at every corner, row ``common_mode_decays`` of the
-       project's configuration. At tt_27C_1v20 the ring's later amplitude is 0.018 (code 0) and
-       0.020 (code 31) of its earlier one.
+       project's configuration. The ring's later amplitude is at most 0.148, 0.071 and 0.317 of
+       its earlier one at tt_27C_1v20, ss_0C_1v14 and ff_85C_1v26.

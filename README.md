@@ -45,19 +45,20 @@ are still missed at the corners (see the table and `signoff/pending`).
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout exists yet), run one bench at one
-corner with `signoff sim signoff/warpi.toml BENCH --corner CORNER -j 1`. The lo rows take the
-worse of codes 0 and 31. "met" and "missed" are against the specification's limit.
+Every figure below is from a schematic simulation, because no layout exists yet. They come from
+the `make check` run that `.ci/run` made on a clean clone of commit 6514401, whose circuits,
+benches and measurement code are those of this commit. The lo rows take the worse of
+codes 0 and 31. "met" and "missed" are against the specification's limit.
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 | Bench |
 | --- | --- | --- | --- | --- | --- |
-| range_top, code 0 | at least 61.5 GHz | 65.51 met | 63.50 met | 66.75 met | range |
-| range_bottom, code 31 | at most 58.5 GHz | 55.54 met | 52.90 met | 58.04 met | range |
-| centre_typical, code 16 | 59 to 61 GHz at tt | 59.84 met | | | range |
-| trim_error | within 200 MHz | -162.1 met | -178.7 met | +97.3 met | trim |
-| trim_error_mismatch, 5 samples | within 200 MHz | -128.9 to +79.2 met | -122.1 to +125.1 met | -67.4 to +86.3 met | trim |
-| phase_noise, estimate | at most -84 dBc/Hz | -88.96 met | -85.31 met | -90.59 met | phase_noise |
-| phase_noise_stretch | at most -90 dBc/Hz at tt | -88.96 missed | | | phase_noise |
+| range_top, code 0 | at least 61.5 GHz | 65.53 met | 63.49 met | 66.78 met | range |
+| range_bottom, code 31 | at most 58.5 GHz | 55.49 met | 52.79 met | 58.03 met | range |
+| centre_typical, code 16 | 59 to 61 GHz at tt | 59.81 met | | | range |
+| trim_error | within 200 MHz | +138.1 met | +151.7 met | +63.7 met | trim |
+| trim_error_mismatch, 5 samples | within 200 MHz | -154.8 to +56.3 met | | | trim |
+| phase_noise, estimate | at most -84 dBc/Hz | -88.67 met | -84.76 met | -90.49 met | phase_noise |
+| phase_noise_stretch | at most -90 dBc/Hz at tt | -88.67 missed | | | phase_noise |
 | startup, t90 from en | at most 3 ns | 1.43 met | 4.39 missed | 0.90 met | lo |
 | lo_swing | at least 400 mV | 221 missed | 9.8 missed | 338 missed | lo |
 | vce_peak | at most 1.5 V at ff | | | 1.510 missed | lo |
@@ -66,17 +67,14 @@ worse of codes 0 and 31. "met" and "missed" are against the specification's limi
 | bias_startup | at most 20 ns | 13.95 met | 15.53 met | 12.52 met | bias |
 | model_agreement | at most 0.3 % | not built | not built | not built | model |
 | drift_stretch | within 300 MHz | not built | | | model |
-| common_mode_decays (own row) | below 1 | 0.020 met | 0.071 met | 0.317 met | common_mode |
+| common_mode_decays (own row) | below 1 | 0.148 met | 0.071 met | 0.317 met | common_mode |
 
-The lo, bias and divider figures are from this commit's circuits. The range, trim, phase-noise
-and typical common-mode runs were made with an earlier divider: 20 um clocked tails, and for the
-range and the typical trim also 10 kohm tail bias resistors where there are now about 500 ohm.
-The divider sits behind its own input followers, so these changes reach the tank only through
-the followers. The
-common-mode ratios were taken again from their runs' waveforms with this commit's post, and
-`make check` repeats every bench on this commit. At ss_0C_1v14, code 31 barely oscillates within the 6 ns of the lo bench, which is why its swing is
-under 10 mV. The first trim step at every corner uses a code slope from the typical range run,
-because the model that should supply it is not built.
+The code step near 60 GHz is 319, 385 and 252 MHz at the three corners (range bench). The
+phase-noise estimate at ss_0C_1v14 is within 0.8 dB of its limit. At ss_0C_1v14, code 31 barely
+oscillates within the 6 ns of the lo bench, which is why its swing is under 10 mV. The first trim
+step at every corner uses a code slope from the typical range run, because the model that should
+supply it is not built. The divider and buffer decks are design benches that no row uses, so the
+sign-off run leaves them out; `make bench BENCH=divider CORNER=...` runs them.
 
 ## Use
 
