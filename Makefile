@@ -48,7 +48,7 @@ trim: build
 
 # the whole macro from enable, at the code that trim finds at this corner
 sim: trim
-	@code=$$(sed -n 's/^ *code *= *\([0-9][0-9]*\).*/\1/p' build/trim.$(CORNER).log | tail -n 1); \
+	@code=$$(sed -n 's/.*[ :,]code=\([0-9][0-9]*\).*/\1/p' build/trim.$(CORNER).log | tail -n 1); \
 	test -n "$$code" || { echo "no trim code in build/trim.$(CORNER).log"; exit 1; }; \
 	echo "== lo at $(CORNER), code $$code"; \
 	signoff sim $(SIGNOFF_CONFIG) lo --corner $(CORNER) --at code=$$code
