@@ -1,4 +1,4 @@
-"""Figures of the lo, range and divider benches, from the waveforms that their decks write.
+"""Figures of the lo, range, divider and common-mode benches, from the waveforms that their decks write.
 
 Run as `python3 -m warpi.figures BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR."""
 
