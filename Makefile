@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench clean
+.PHONY: all build test check sim trim bench layout clean
 
 all: build
 
@@ -26,6 +26,17 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
 build/xschem/warpi_bank.spice: xschem/warpi_bank_unit.sch xschem/warpi_bank_unit.sym
+
+# drawn cells: one Magic Tcl script per cell writes build/layout/CELL.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/warpi_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
 
 # unit tests of the measurement code
 test:
