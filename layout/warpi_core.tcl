@@ -1,0 +1,175 @@
+# Warpi core layout: writes build/layout/warpi_core.gds
+
+# tail halves, one beside each transistor (per finger width, in um)
+set tail_w 10
+set tail_l 0.3
+set tail_nf 4
+
+set hbt_nx 4
+set c1_side 3.1
+
+# Q1 centre (Q2 mirrors it about x = 0) and Q1's tail centre
+set xc -7.0
+set xt -15.7
+
+set out build/layout
+file mkdir $out
+random seed 2718
+
+# npn13G2 from the kit's PCell, because Magic's own npn gives GDS that the DRC deck refuses
+set pcell $out/npn13G2_x$hbt_nx
+set script [open $pcell.py w]
+puts $script {import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
+static = layout.create_cell(name)
+static.copy_tree(variant)
+layout.delete_cell(variant.cell_index())
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(out, options)
+}
+close $script
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+exec klayout -zz -rd nx=$hbt_nx -rd name=npn13G2_x$hbt_nx -rd out=$pcell.gds -r $pcell.py
+
+gds readonly true
+gds read $pcell.gds
+
+load warpi_core
+snap internal
+
+# paint a box on the left half and its mirror image on the right
+proc box_um {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+}
+proc both {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+    box_um [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    paint $layer
+}
+proc centre_on {instance x y} {
+    set area [instance list abutment $instance]
+    set dx [expr {$x - ([lindex $area 0] + [lindex $area 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $area 1] + [lindex $area 3]) / 2.0}]
+    select cell $instance
+    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um
+    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um
+    select clear
+}
+proc port_label {name index layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+    label $name c $layer
+    port make $index
+}
+
+# transistors: emitters at y = 0, collector bar on top
+getcell npn13G2_x$hbt_nx child 2.775um 0 parent ${xc}um 0
+getcell npn13G2_x$hbt_nx h child 2.775um 0 parent [expr {-$xc}]um 0
+
+# emitter, collector and base bars of the PCell, relative to the transistor centre
+set bar 3.7
+set collector_bottom 1.02
+set collector_top 1.46
+set base_bottom -1.26
+set base_top -1.03
+
+# collector: Metal1 bar up to Metal5, then TopVia1 into the TopMetal1 column
+set stack_top 3.0
+both metal2 [expr {$xc - $bar}] $collector_bottom [expr {$xc + $bar}] $collector_top
+both via1 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] 1.34
+foreach metal {metal3 metal4 metal5} {
+    both $metal [expr {$xc - $bar}] $collector_bottom [expr {$xc + $bar}] $stack_top
+}
+both via2 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] 1.34
+both via3 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] [expr {$stack_top - 0.1}]
+both via4 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] [expr {$stack_top - 0.1}]
+both via5 [expr {$xc - 1.0}] 1.3 [expr {$xc + 1.0}] [expr {$stack_top - 0.1}]
+
+# base: Metal1 bar up to Metal5, which is also C1's bottom plate
+both metal2 [expr {$xc - $bar}] $base_bottom [expr {$xc + $bar}] $base_top
+both metal3 [expr {$xc - $bar}] $base_bottom [expr {$xc + $bar}] $base_top
+both metal4 [expr {$xc - $bar}] $base_bottom [expr {$xc + $bar}] $base_top
+foreach via {via1 via2 via3 via4} {
+    both $via [expr {$xc - $bar + 0.1}] -1.245 [expr {$xc + $bar - 0.1}] -1.045
+}
+
+# C1 under the base bar, its bottom plate touching the base stack
+set c1_half [expr {$c1_side / 2.0 + 0.6}]
+set c1_y [expr {$base_top - $c1_half}]
+foreach sign {1 -1} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim C1_$sign w $c1_side l $c1_side
+    centre_on C1_$sign [expr {$sign * $xc}] $c1_y
+}
+set plate_bottom [expr {$c1_y - $c1_half}]
+
+# TopMetal1 columns: collector from the bank edge to the port, base beside it
+set column_half 1.35
+set port_bottom -9.0
+set port_top -6.6
+set top_edge 7.0
+set base_left [expr {$xc + $column_half + 2.0}]
+set base_right [expr {$base_left + 2.0}]
+both metal5 [expr {$xc - $bar}] $plate_bottom $base_right $base_top
+both via5 [expr {$base_left + 0.69}] [expr {$plate_bottom + 0.3}] [expr {$base_right - 0.69}] [expr {$base_top - 0.5}]
+both metal6 [expr {$xc - $column_half}] $port_bottom [expr {$xc + $column_half}] $top_edge
+both metal6 $base_left $port_bottom $base_right [expr {$base_top + 0.1}]
+
+# transformer ports on TopMetal2 at the bottom edge
+both via6 [expr {$xc - $column_half}] $port_bottom [expr {$xc + $column_half}] $port_top
+both via6 $base_left $port_bottom $base_right $port_top
+
+# tail halves beside the transistors, drains on the inner fingers
+foreach sign {1 -1} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_nmos Mtail_$sign w $tail_w l $tail_l nf $tail_nf \
+        guard 1 topc 1 botc 0 conn_gates 1 set_y_to_guard 0.4
+    centre_on Mtail_$sign [expr {$sign * $xt}] 0
+}
+set tail_box [instance list abutment Mtail_1]
+set tail_bottom [lindex $tail_box 1]
+set tail_top [lindex $tail_box 3]
+set pitch [expr {$tail_l + 0.38}]
+set first [expr {-$pitch * $tail_nf / 2.0}]
+
+# emitter strap on Metal3 across both transistors and both tails
+box_um [expr {$xt - 1.0}] -0.785 [expr {-$xt + 1.0}] 0.77
+paint metal3
+both via2 [expr {$xc - $bar + 0.1}] -0.6 [expr {$xc + $bar - 0.1}] 0.6
+for {set finger 0} {$finger <= $tail_nf} {incr finger} {
+    set x [expr {$xt + $first + $finger * $pitch}]
+    if {$finger % 2} {
+        both via2 [expr {$x - 0.1}] -0.6 [expr {$x + 0.1}] 0.6
+    } else {
+        # sources down to the guard ring
+        both metal1 [expr {$x - 0.13}] [expr {$tail_bottom - 0.05}] [expr {$x + 0.13}] [expr {$tail_bottom + 1.0}]
+    }
+}
+
+# vss: guard rings joined by a Metal1 rail under the cell
+set rail_bottom [expr {$tail_bottom - 1.2}]
+both metal1 [expr {$xt - 1.95}] $rail_bottom [expr {$xt + 1.95}] [expr {$tail_bottom + 0.08}]
+box_um [expr {$xt - 1.95}] $rail_bottom [expr {-$xt + 1.95}] [expr {$rail_bottom + 0.5}]
+paint metal1
+
+# vtail: gate bars joined by a Metal2 rail over the cell
+set rail_top [expr {$tail_top + 1.2}]
+both metal2 [expr {$xt + $first}] [expr {$tail_top - 0.6}] [expr {$xt - $first}] $rail_top
+box_um [expr {$xt + $first}] [expr {$rail_top - 0.5}] [expr {-$xt - $first}] $rail_top
+paint metal2
+
+# ports
+set ports {c_p c_n b_p b_n vtail vss}
+port_label c_p 1 metal7 [expr {$xc - $column_half}] $port_bottom [expr {$xc + $column_half}] $port_top
+port_label c_n 2 metal7 [expr {-$xc - $column_half}] $port_bottom [expr {-$xc + $column_half}] $port_top
+port_label b_p 3 metal7 $base_left $port_bottom $base_right $port_top
+port_label b_n 4 metal7 [expr {-$base_right}] $port_bottom [expr {-$base_left}] $port_top
+port_label vtail 5 metal2 -1.0 [expr {$rail_top - 0.5}] 1.0 $rail_top
+port_label vss 6 metal1 -1.0 $rail_bottom 1.0 [expr {$rail_bottom + 0.5}]
+
+gds write $out/warpi_core.gds
+quit -noprompt
