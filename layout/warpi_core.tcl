@@ -9,8 +9,8 @@ set hbt_nx 4
 set c1_side 3.1
 
 # Q1 centre (Q2 mirrors it about x = 0) and Q1's tail centre
-set xc -7.0
-set xt -15.7
+set xc -7.5
+set xt -16.2
 
 set out build/layout
 file mkdir $out
@@ -70,36 +70,42 @@ proc port_label {name index layer x1 y1 x2 y2} {
 getcell npn13G2_x$hbt_nx child 2.775um 0 parent ${xc}um 0
 getcell npn13G2_x$hbt_nx h child 2.775um 0 parent [expr {-$xc}]um 0
 
-# emitter, collector and base bars of the PCell, relative to the transistor centre
+# bars of the PCell about the transistor centre, and the TopMetal1 columns
 set bar 3.7
-set collector_bottom 1.02
-set collector_top 1.46
-set base_bottom -1.26
-set base_top -1.03
+set column_half 1.35
+set base_left [expr {$xc + $column_half + 3.0}]
+set base_right [expr {$base_left + 2.0}]
 
-# collector: Metal1 bar up to Metal5, then TopVia1 into the TopMetal1 column
-set stack_top 3.0
-both metal2 [expr {$xc - $bar}] $collector_bottom [expr {$xc + $bar}] $collector_top
+# Every riser starts about 1 um from the emitter strap and stays narrow, because the
+# collector's wiring capacitance lowers the tank frequency more than any other node's.
+
+# collector: Metal2 on the bar, one narrow stack up to the TopMetal1 column
+both metal2 [expr {$xc - $bar}] 1.135 [expr {$xc + $bar}] 1.46
 both via1 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] 1.34
+both metal2 [expr {$xc - $column_half}] 1.135 [expr {$xc + $column_half}] 2.6
 foreach metal {metal3 metal4 metal5} {
-    both $metal [expr {$xc - $bar}] $collector_bottom [expr {$xc + $bar}] $stack_top
+    both $metal [expr {$xc - $column_half}] 1.8 [expr {$xc + $column_half}] 2.6
 }
-both via2 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] 1.34
-both via3 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] [expr {$stack_top - 0.1}]
-both via4 [expr {$xc - $bar + 0.1}] 1.14 [expr {$xc + $bar - 0.1}] [expr {$stack_top - 0.1}]
-both via5 [expr {$xc - 1.0}] 1.3 [expr {$xc + 1.0}] [expr {$stack_top - 0.1}]
+foreach via {via2 via3 via4} {
+    both $via [expr {$xc - $column_half + 0.1}] 1.85 [expr {$xc + $column_half - 0.1}] 2.55
+}
+both via5 [expr {$xc - 1.0}] 1.85 [expr {$xc + 1.0}] 2.55
 
-# base: Metal1 bar up to Metal5, which is also C1's bottom plate
-both metal2 [expr {$xc - $bar}] $base_bottom [expr {$xc + $bar}] $base_top
-both metal3 [expr {$xc - $bar}] $base_bottom [expr {$xc + $bar}] $base_top
-both metal4 [expr {$xc - $bar}] $base_bottom [expr {$xc + $bar}] $base_top
-foreach via {via1 via2 via3 via4} {
-    both $via [expr {$xc - $bar + 0.1}] -1.245 [expr {$xc + $bar - 0.1}] -1.045
+# base: Metal2 on the bar, a stack down beside the collector column into C1's bottom plate
+set plate_top -1.7
+both metal2 [expr {$xc - $bar}] -1.26 [expr {$xc + $bar}] -1.03
+both via1 [expr {$xc - $bar + 0.1}] -1.245 [expr {$xc + $bar - 0.1}] -1.045
+both metal2 [expr {$xc + 1.9}] -2.4 [expr {$xc + $bar}] -1.03
+foreach metal {metal3 metal4 metal5} {
+    both $metal [expr {$xc + 1.9}] -2.4 [expr {$xc + $bar}] $plate_top
+}
+foreach via {via2 via3 via4} {
+    both $via [expr {$xc + 1.95}] -2.35 [expr {$xc + $bar - 0.05}] -1.75
 }
 
-# C1 under the base bar, its bottom plate touching the base stack
+# C1 under the base bar
 set c1_half [expr {$c1_side / 2.0 + 0.6}]
-set c1_y [expr {$base_top - $c1_half}]
+set c1_y [expr {$plate_top - $c1_half}]
 foreach sign {1 -1} {
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim C1_$sign w $c1_side l $c1_side
@@ -107,21 +113,9 @@ foreach sign {1 -1} {
 }
 set plate_bottom [expr {$c1_y - $c1_half}]
 
-# TopMetal1 columns: collector from the bank edge to the port, base beside it
-set column_half 1.35
-set port_bottom -9.0
-set port_top -6.6
-set top_edge 7.0
-set base_left [expr {$xc + $column_half + 2.0}]
-set base_right [expr {$base_left + 2.0}]
-both metal5 [expr {$xc - $bar}] $plate_bottom $base_right $base_top
-both via5 [expr {$base_left + 0.69}] [expr {$plate_bottom + 0.3}] [expr {$base_right - 0.69}] [expr {$base_top - 0.5}]
-both metal6 [expr {$xc - $column_half}] $port_bottom [expr {$xc + $column_half}] $top_edge
-both metal6 $base_left $port_bottom $base_right [expr {$base_top + 0.1}]
-
-# transformer ports on TopMetal2 at the bottom edge
-both via6 [expr {$xc - $column_half}] $port_bottom [expr {$xc + $column_half}] $port_top
-both via6 $base_left $port_bottom $base_right $port_top
+# bottom plate out to the base column's TopVia1
+both metal5 [expr {$xc + 2.0}] $plate_bottom $base_right [expr {$plate_bottom + 2.0}]
+both via5 [expr {$base_left + 0.69}] [expr {$plate_bottom + 0.1}] [expr {$base_right - 0.69}] [expr {$plate_bottom + 1.9}]
 
 # tail halves beside the transistors, drains on the inner fingers
 foreach sign {1 -1} {
@@ -150,26 +144,32 @@ for {set finger 0} {$finger <= $tail_nf} {incr finger} {
     }
 }
 
-# vss: guard rings joined by a Metal1 rail under the cell
-set rail_bottom [expr {$tail_bottom - 1.2}]
-both metal1 [expr {$xt - 1.95}] $rail_bottom [expr {$xt + 1.95}] [expr {$tail_bottom + 0.08}]
-box_um [expr {$xt - 1.95}] $rail_bottom [expr {-$xt + 1.95}] [expr {$rail_bottom + 0.5}]
+# vss: guard rings joined by a Metal1 rail along the bottom edge
+set bottom_edge [expr {$tail_bottom - 1.2}]
+both metal1 [expr {$xt - 1.95}] $bottom_edge [expr {$xt + 1.95}] [expr {$tail_bottom + 0.08}]
+box_um [expr {$xt - 1.95}] $bottom_edge [expr {-$xt + 1.95}] [expr {$bottom_edge + 0.5}]
 paint metal1
 
-# vtail: gate bars joined by a Metal2 rail over the cell
-set rail_top [expr {$tail_top + 1.2}]
-both metal2 [expr {$xt + $first}] [expr {$tail_top - 0.6}] [expr {$xt - $first}] $rail_top
-box_um [expr {$xt + $first}] [expr {$rail_top - 0.5}] [expr {-$xt - $first}] $rail_top
+# vtail: gate bars joined by a Metal2 rail along the top edge
+set top_edge [expr {$tail_top + 1.2}]
+both metal2 [expr {$xt + $first}] [expr {$tail_top - 0.6}] [expr {$xt - $first}] $top_edge
+box_um [expr {$xt + $first}] [expr {$top_edge - 0.5}] [expr {-$xt - $first}] $top_edge
 paint metal2
 
-# ports
-set ports {c_p c_n b_p b_n vtail vss}
-port_label c_p 1 metal7 [expr {$xc - $column_half}] $port_bottom [expr {$xc + $column_half}] $port_top
-port_label c_n 2 metal7 [expr {-$xc - $column_half}] $port_bottom [expr {-$xc + $column_half}] $port_top
-port_label b_p 3 metal7 $base_left $port_bottom $base_right $port_top
-port_label b_n 4 metal7 [expr {-$base_right}] $port_bottom [expr {-$base_left}] $port_top
-port_label vtail 5 metal2 -1.0 [expr {$rail_top - 0.5}] 1.0 $rail_top
-port_label vss 6 metal1 -1.0 $rail_bottom 1.0 [expr {$rail_bottom + 0.5}]
+# TopMetal1 columns: the collector's runs from the transformer port to the bank edge
+set port_top [expr {$bottom_edge + 2.5}]
+both metal6 [expr {$xc - $column_half}] $bottom_edge [expr {$xc + $column_half}] $top_edge
+both metal6 $base_left $bottom_edge $base_right [expr {$plate_bottom + 2.4}]
+both via6 [expr {$xc - $column_half}] $bottom_edge [expr {$xc + $column_half}] [expr {$bottom_edge + 1.9}]
+both via6 $base_left $bottom_edge $base_right [expr {$bottom_edge + 1.9}]
+
+# ports: the transformer's on TopMetal2 at the bottom edge
+port_label c_p 1 metal7 [expr {$xc - $column_half}] $bottom_edge [expr {$xc + $column_half}] $port_top
+port_label c_n 2 metal7 [expr {-$xc - $column_half}] $bottom_edge [expr {-$xc + $column_half}] $port_top
+port_label b_p 3 metal7 $base_left $bottom_edge $base_right $port_top
+port_label b_n 4 metal7 [expr {-$base_right}] $bottom_edge [expr {-$base_left}] $port_top
+port_label vtail 5 metal2 -1.0 [expr {$top_edge - 0.5}] 1.0 $top_edge
+port_label vss 6 metal1 -1.0 $bottom_edge 1.0 [expr {$bottom_edge + 0.5}]
 
 gds write $out/warpi_core.gds
 quit -noprompt
