@@ -1,16 +1,15 @@
 # Warpi core layout: writes build/layout/warpi_core.gds
 
-# tail halves, one beside each transistor (per finger width, in um)
-set tail_w 10
+# each tail half, beside its transistor (total width in um)
+set tail_w 40
 set tail_l 0.3
 set tail_nf 4
 
 set hbt_nx 4
 set c1_side 3.1
 
-# Q1 centre (Q2 mirrors it about x = 0) and Q1's tail centre
+# Q1 centre; Q2 mirrors it about x = 0
 set xc -7.5
-set xt -16.2
 
 set out build/layout
 file mkdir $out
@@ -117,11 +116,16 @@ set plate_bottom [expr {$c1_y - $c1_half}]
 both metal5 [expr {$xc + 2.0}] $plate_bottom $base_right [expr {$plate_bottom + 2.0}]
 both via5 [expr {$base_left + 0.69}] [expr {$plate_bottom + 0.1}] [expr {$base_right - 0.69}] [expr {$plate_bottom + 1.9}]
 
-# tail halves beside the transistors, drains on the inner fingers
+# tail halves just outside the transistors, drains on the inner fingers
 foreach sign {1 -1} {
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos Mtail_$sign w $tail_w l $tail_l nf $tail_nf \
-        guard 1 topc 1 botc 0 conn_gates 1 set_y_to_guard 0.4
+    magic::gencell sg13g2::sg13_lv_nmos Mtail_$sign w [expr {$tail_w / $tail_nf}] l $tail_l \
+        nf $tail_nf guard 1 topc 1 botc 0 conn_gates 1 set_y_to_guard 0.4
+}
+set tail_box [instance list abutment Mtail_1]
+set tail_half [expr {([lindex $tail_box 2] - [lindex $tail_box 0]) / 2.0}]
+set xt [expr {$xc - 6.125 - 0.7 - $tail_half}]
+foreach sign {1 -1} {
     centre_on Mtail_$sign [expr {$sign * $xt}] 0
 }
 set tail_box [instance list abutment Mtail_1]
