@@ -31,7 +31,7 @@ layout.write(out, options)
 }
 close $script
 set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-exec klayout -zz -rd nx=$hbt_nx -rd name=npn13G2_x$hbt_nx -rd out=$pcell.gds -r $pcell.py
+exec klayout -zz -rd nx=$hbt_nx -rd name=npn13G2_x$hbt_nx -rd out=$pcell.gds -r $pcell.py >@ stdout 2>@ stderr
 
 gds readonly true
 gds read $pcell.gds
@@ -121,11 +121,9 @@ foreach sign {1 -1} {
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_nmos Mtail_$sign w [expr {$tail_w / $tail_nf}] l $tail_l \
         nf $tail_nf guard 1 topc 1 botc 0 conn_gates 1 set_y_to_guard 0.4
-}
-set tail_box [instance list abutment Mtail_1]
-set tail_half [expr {([lindex $tail_box 2] - [lindex $tail_box 0]) / 2.0}]
-set xt [expr {$xc - 6.125 - 0.7 - $tail_half}]
-foreach sign {1 -1} {
+    set tail_box [instance list abutment Mtail_$sign]
+    set tail_half [expr {([lindex $tail_box 2] - [lindex $tail_box 0]) / 2.0}]
+    set xt [expr {$xc - 6.125 - 0.7 - $tail_half}]
     centre_on Mtail_$sign [expr {$sign * $xt}] 0
 }
 set tail_box [instance list abutment Mtail_1]
