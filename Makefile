@@ -43,7 +43,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # build, test, then every configuration; SIGNOFF OPEN passes, FAIL and ERROR do not
-check: build test
+check: build layout test
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \

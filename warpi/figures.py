@@ -1,4 +1,4 @@
-"""Figures of the lo, range, divider and common-mode benches, from the waveforms that their decks write.
+"""Figures of the lo, range, divider, common-mode and loop benches, from the waveforms that their decks write.
 
 Run as `python3 -m warpi.figures BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR."""
 
@@ -22,6 +22,10 @@ DIVIDER_FROM_S = 1.4e-9
 CM_EARLY_S = (0.12e-9, 0.34e-9)
 CM_LATE_S = (0.34e-9, 0.56e-9)
 CM_DIFFERENTIAL_SHARE = 0.5
+LOOP_STEP_S = 7e-9
+LOOP_WINDOW_S = 1e-9
+LOOP_LEAST_STEP = 0.02
+LOOP_DRIFT_SHARE = 0.5
 
 
 def lo(folder):
@@ -147,7 +151,41 @@ def common_mode(folder):
     return {"cm_ratio": late / early, "cm_early_mv": early * 1e3, "dm_late_mv": dm_late * 1e3}
 
 
-BENCHES = {"lo": lo, "range": range_, "divider": divider, "common_mode": common_mode}
+def step_response(times, envelope, step_at, window=LOOP_WINDOW_S):
+    """Overshoot of an envelope after a step, in percent of the step it made.
+
+    The level before is the mean over the window before the step, the new level the mean over the
+    last window. A baseline that still drifts by more than half the step, or a step that moves the
+    envelope by less than 2 %, gives no figure."""
+    times, envelope = numpy.asarray(times, float), numpy.asarray(envelope, float)
+    end = times[-1]
+    if end - step_at < 2 * window:
+        raise WaveformError(f"the envelope ends {end - step_at:.3g} s after the step, {2 * window:.3g} s needed")
+    before_times, before = waveform.window(times, envelope, step_at - window, step_at)
+    final = waveform.window(times, envelope, end - window)[1].mean()
+    level = before.mean()
+    step = final - level
+    if abs(step) < LOOP_LEAST_STEP * level:
+        raise WaveformError(f"the step moved the envelope by {100 * step / level:.3g} %, so the loop did not follow it")
+    drift = numpy.polyfit(before_times - step_at, before, 1)[0] * window
+    if abs(drift) > LOOP_DRIFT_SHARE * abs(step):
+        raise WaveformError(f"the envelope still drifts by {drift * 1e3:.3g} mV a window before the step, against a step of {step * 1e3:.3g} mV")
+    after = waveform.window(times, envelope, step_at)[1]
+    extreme = after.max() if step > 0 else after.min()
+    return {"overshoot_pct": 100 * (extreme - final) / step, "before_mv": level * 1e3, "after_mv": final * 1e3,
+            "step_pct": 100 * step / level, "drift_mv": drift * 1e3}
+
+
+def loop(folder):
+    """Envelope of the differential collector voltage around the IREF step of the loop bench."""
+    time, (differential, vtail) = waveform.read(Path(folder) / "loop_wave.data", 2)
+    times, envelope = waveform.envelope(time, differential, LOOP_STEP_S - 2 * LOOP_WINDOW_S)
+    figures = step_response(times, envelope, LOOP_STEP_S)
+    figures["vtail_v"] = waveform.window(time, vtail, time[-1] - LOOP_WINDOW_S)[1].mean()
+    return figures
+
+
+BENCHES = {"lo": lo, "range": range_, "divider": divider, "common_mode": common_mode, "loop": loop}
 
 
 def report(figures):

@@ -95,3 +95,31 @@ def envelope_reaches(time, value, level, start=None):
     if not len(reached):
         raise WaveformError(f"the envelope never reaches {level:g}")
     return time[reached[0]]
+
+
+def peaks(time, value):
+    """Times and values of the local maxima, each refined by a parabola through it and its two neighbours."""
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    found = numpy.nonzero((value[1:-1] >= value[:-2]) & (value[1:-1] > value[2:]))[0] + 1
+    t0, t1, t2 = time[found - 1], time[found], time[found + 1]
+    y0, y1, y2 = value[found - 1], value[found], value[found + 1]
+    slope_left, slope_right = (y1 - y0) / (t1 - t0), (y2 - y1) / (t2 - t1)
+    curvature = (slope_right - slope_left) / (t2 - t0)
+    # vertex of y = y1 + slope_left (t - t1) + curvature (t - t0)(t - t1), kept within the three samples
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        vertex = (t0 + t1) / 2 - slope_left / (2 * curvature)
+    vertex = numpy.where(curvature < 0, numpy.clip(vertex, t0, t2), t1)
+    height = y1 + slope_left * (vertex - t1) + curvature * (vertex - t0) * (vertex - t1)
+    return vertex, numpy.maximum(height, y1)
+
+
+def envelope(time, value, start=None, stop=None):
+    """Half the peak-to-peak value cycle by cycle: each interpolated maximum with the minimum
+    interpolated at its time. Returns the maxima's times and the envelope there."""
+    time, value = window(time, value, start, stop)
+    high_time, high = peaks(time, value)
+    low_time, low = peaks(time, -value)
+    if len(high_time) < 3 or len(low_time) < 3:
+        raise WaveformError("too few cycles for an envelope")
+    kept = (high_time >= low_time[0]) & (high_time <= low_time[-1])
+    return high_time[kept], (high[kept] + numpy.interp(high_time[kept], low_time, low)) / 2
