@@ -18,8 +18,8 @@ Ren en 0 1k
 
 * block under test, its supply current sensed
 Vbias_supply vdd vdd_bias 0
-xbias iref en vbb vbn en_buf vdd_bias vss warpi_bias
-xcore c_p c_n b_p b_n en_buf vss warpi_core
+xbias iref en c_p c_n vbb vtail vbn en_buf vdd_bias vss warpi_bias
+xcore c_p c_n b_p b_n vtail vss warpi_core
 xtf c_p c_n b_p b_n vdd vbb warpi_transformer
 
 .option method=gear reltol=1e-4

@@ -2,12 +2,12 @@ Warpi lo bench: the whole macro from enable, with a noise-seeded start
 .param vdd=1.2
 .param code=16
 .param inoise=0
-.csparam vdd_now={vdd}
+.param en_at_start=1
 .include fixture.spice
 
-* enable through 1 kohm with a 50 ps edge; Ven_hold lifts it for the noise run only
-Ven en_step 0 PWL(0 0 100p 0 150p {vdd})
-Ven_hold en_src en_step 0
+* en through 1 kohm: a 50 ps edge at 0.1 ns, or high from the start for the settled run
+Ven en_step 0 PWL(0 0 100p 0 150p {vdd*(1-en_at_start)})
+Ven_hold en_src en_step {vdd*en_at_start}
 Ren en_src en 1k
 
 * Start from noise, never a kick: a seeded random current across the collectors,
@@ -24,7 +24,6 @@ Itest xdut.c_p xdut.c_n DC 0 AC 1
 
 .control
 * noise current density of the enabled core, from .noise and the tank impedance
-alter ven_hold dc=$&vdd_now
 ac lin 1 60e9 60e9
 let tank_ohm = mag(v(xdut.c_p) - v(xdut.c_n))
 noise v(xdut.c_p, xdut.c_n) itest lin 2 59.9e9 60.1e9
@@ -34,10 +33,20 @@ let sigma = density * sqrt(1 / (2 * 0.5e-12))
 let noise_density_pa = density * 1e12
 print noise_density_pa
 alterparam inoise=$&sigma
-reset
 
+* settled run: en high from the start, so a slow bias cannot pass as settled
+reset
+save v(xdut.c_p) v(xdut.c_n) v(xdut.xcore.e) v(lo_p) v(lo_n) v(xdut.vtail) v(xdut.en_buf)
++ @l.xdut.xtransformer.lc_p[i] @l.xdut.xtransformer.lc_n[i] @l.xdut.xtransformer.lb_p[i] @l.xdut.xtransformer.lb_n[i]
+tran 0.2p 6n 0 0.2p
+wrdata lo_settled.data v(xdut.c_p) v(xdut.c_n) v(xdut.xcore.e) v(lo_p) v(lo_n) v(xdut.vtail) v(xdut.en_buf)
++ @l.xdut.xtransformer.lc_p[i] @l.xdut.xtransformer.lc_n[i] @l.xdut.xtransformer.lb_p[i] @l.xdut.xtransformer.lb_n[i]
+
+* enable run
+alterparam en_at_start=0
+reset
 save v(xdut.c_p) v(xdut.c_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.e) v(lo_p) v(lo_n) v(div_p) v(div_n)
-+ v(en) v(xdut.en_buf) v(vsup) i(vsup) v(vdd)
++ v(en) v(xdut.en_buf) v(vsup) i(vsup) v(vdd) v(xdut.vtail)
 + v(xdut.xdivider.ck_p) v(xdut.xdivider.ck_n) v(xdut.xdivider.m_p) v(xdut.xdivider.m_n)
 + v(xdut.xdivider.s_p) v(xdut.xdivider.s_n) v(xdut.xdivider.e_mt) v(xdut.xdivider.e_mh)
 + v(xdut.xdivider.e_st) v(xdut.xdivider.e_sh) v(xdut.xdivider.e_o)

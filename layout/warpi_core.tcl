@@ -1,9 +1,9 @@
 # Warpi core layout: writes build/layout/warpi_core.gds
 
 # each tail half, beside its transistor (total width in um)
-set tail_w 40
-set tail_l 0.3
-set tail_nf 4
+set tail_w 125
+set tail_l 0.13
+set tail_nf 10
 
 set hbt_nx 4
 set c1_side 3.1

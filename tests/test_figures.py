@@ -12,7 +12,7 @@ TAU = 0.25e-9
 T_EN = 0.125e-9
 
 
-def lo_folder(folder, divider_hz=F_LO / 2, vce=((1.31, 1.42), (1.47, 1.20))):
+def lo_folder(folder, divider_hz=F_LO / 2, vce=((1.31, 1.42), (1.47, 1.20)), settled_size=0.25):
     folder.mkdir(parents=True, exist_ok=True)
     time = grid(6e-9)
     on = numpy.clip(time - T_EN, 0, None)
@@ -29,6 +29,14 @@ def lo_folder(folder, divider_hz=F_LO / 2, vce=((1.31, 1.42), (1.47, 1.20))):
         "vsup": 1.2 + 0 * time, "isup": -0.02 + 0 * time,
     }
     write(folder / "lo_wave.data", time, *(vectors[name] for name in figures.LO_VECTORS))
+    settled = {
+        "c_p": 1.2 + 2 * settled_size * numpy.sin(phase), "c_n": 1.2 - 1.9 * settled_size * numpy.sin(phase),
+        "e": 0.12 + 0 * time, "lo_p": 0.35 + settled_size * numpy.sin(phase), "lo_n": 0.35 - settled_size * numpy.sin(phase),
+        "vtail": 0.6 + 0 * time, "en_buf": 0.64 + 0 * time,
+        "i_lc_p": -1.5e-3 + 0 * time, "i_lc_n": -1.5e-3 + 0 * time, "i_lb_p": -0.01e-3 + 0 * time, "i_lb_n": -0.01e-3 + 0 * time,
+    }
+    write(folder / "lo_settled.data", time, *(settled[name] for name in figures.SETTLED_VECTORS))
+    write(folder / "lo_pulldown.data", time, 3e-3 + 0 * time, 2.5e-3 + 0 * time)
     write(folder / "lo_vce.data", time, *(numpy.interp(time, [0, 3e-9, 6e-9], [0.5, peak, 0.5]) for peak, _ in vce),
           *(numpy.interp(time, [0, 4e-9, 6e-9], [0.5, peak, 0.5]) for _, peak in vce))
     return folder
@@ -42,6 +50,18 @@ def test_lo_known_answers(tmp_path):
     assert found["t90_ns"] == pytest.approx(TAU * math.log(10) * 1e9, abs=0.02)
     assert found["base_ratio_p"] == pytest.approx(0.4, rel=1e-3)
     assert found["en_buf_t90_ns"] == pytest.approx(0.18, abs=0.01)
+    assert found["buffer_transfer"] == pytest.approx(0.5 / 0.975, rel=2e-3)
+    assert found["collector_mismatch_pct"] == pytest.approx(100 * 0.1 / 1.95, rel=2e-3)
+    assert found["tail_ma"] == pytest.approx(3.02, rel=1e-3)
+    assert found["pulldown_n_min_ma"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_lo_swing_and_t90_take_the_settled_run(tmp_path):
+    found = figures.lo(lo_folder(tmp_path, settled_size=0.26))
+    assert found["swing_mv"] == pytest.approx(520, rel=1e-3)
+    assert found["t90_ns"] == pytest.approx(-TAU * math.log(1 - 0.9 * 0.26 / 0.25) * 1e9, abs=0.02)
+    with pytest.raises(WaveformError, match="never reaches"):
+        figures.lo(lo_folder(tmp_path / "high", settled_size=0.6))
 
 
 def test_lo_vce_takes_the_highest_column_in_either_order(tmp_path):

@@ -13,6 +13,9 @@ from .waveform import WaveformError
 
 # columns of lo_wave.data, in the order the lo deck writes them
 LO_VECTORS = ("c_p", "c_n", "b_p", "b_n", "e", "lo_p", "lo_n", "div_p", "div_n", "en", "en_buf", "vsup", "isup")
+# columns of lo_settled.data, the run with en high from the start
+SETTLED_VECTORS = ("c_p", "c_n", "e", "lo_p", "lo_n", "vtail", "en_buf", "i_lc_p", "i_lc_n", "i_lb_p", "i_lb_n")
+EN_BUF_LATE_S = 3e-9
 RANGE_CODES = (0, 16, 31)
 TARGET_HZ = 60e9
 FINAL_S = 1e-9
@@ -31,26 +34,39 @@ LOOP_DRIFT_SHARE = 0.5
 def lo(folder):
     time, columns = waveform.read(Path(folder) / "lo_wave.data", len(LO_VECTORS))
     v = dict(zip(LO_VECTORS, columns))
+    settled_time, settled_columns = waveform.read(Path(folder) / "lo_settled.data", len(SETTLED_VECTORS))
+    s = dict(zip(SETTLED_VECTORS, settled_columns))
     end = time[-1]
     final = end - FINAL_S
+    settled_final = settled_time[-1] - FINAL_S
     lo_diff = v["lo_p"] - v["lo_n"]
     div_diff = v["div_p"] - v["div_n"]
 
     f_lo = waveform.frequency(time, lo_diff, end - RATIO_S, periods=100)
     f_div = waveform.frequency(time, div_diff, end - RATIO_S, periods=50)
-    swing = waveform.amplitude(time, lo_diff, final)
 
-    # enable at the pin's half level, then the LO envelope to 90 %
+    # The final amplitude comes from the run with en high from the start, so that a bias that
+    # is still settling at the end of the enable run cannot pass as final.
+    swing = waveform.amplitude(settled_time, s["lo_p"] - s["lo_n"], settled_final)
+    collector_swing = waveform.amplitude(settled_time, s["c_p"] - s["c_n"], settled_final)
+
+    # enable at the pin's half level, then the LO envelope to 90 % of the settled swing
     en_high = v["en"][-1]
     t_en = waveform.first_crossing(time, v["en"], en_high / 2)
     t90 = waveform.envelope_reaches(time, lo_diff, 0.9 * swing, t_en) - t_en
-    en_buf_t90 = waveform.first_crossing(time, v["en_buf"], 0.9 * v["en_buf"][-1], t_en) - t_en
+
+    # en_buf against its settled level: 90 % time, sag after it, and the shortfall 3 ns after en
+    en_buf_final = waveform.window(settled_time, s["en_buf"], settled_final)[1].mean()
+    en_buf_t90 = waveform.first_crossing(time, v["en_buf"], 0.9 * en_buf_final, t_en)
+    en_buf_after = waveform.window(time, v["en_buf"], en_buf_t90)[1]
+    en_buf_late = numpy.interp(t_en + EN_BUF_LATE_S, time, v["en_buf"])
 
     power = numpy.mean(numpy.abs(waveform.window(time, v["vsup"] * v["isup"], final)[1]))
 
     vce_time, vce = waveform.read(Path(folder) / "lo_vce.data")
     vce_peak = max(part.max() for part in vce)
 
+    windings = sum(s[name] for name in ("i_lc_p", "i_lc_n", "i_lb_p", "i_lb_n"))
     figures = {
         "t90_ns": t90 * 1e9,
         "swing_mv": swing * 1e3,
@@ -58,22 +74,32 @@ def lo(folder):
         "power_mw": power * 1e3,
         "divide_ratio": f_lo / f_div,
         "f_lo_ghz": f_lo / 1e9,
-        "en_buf_t90_ns": en_buf_t90 * 1e9,
+        "en_buf_t90_ns": (en_buf_t90 - t_en) * 1e9,
+        "en_buf_sag_mv": (en_buf_final - en_buf_after.min()) * 1e3,
+        "en_buf_short_at_3ns_mv": (en_buf_final - en_buf_late) * 1e3,
+        "buffer_transfer": swing / collector_swing,
+        "tail_ma": abs(waveform.window(settled_time, windings, settled_final)[1].mean()) * 1e3,
+        "emitter_dc_v": waveform.window(settled_time, s["e"], settled_final)[1].mean(),
+        "vtail_v": waveform.window(settled_time, s["vtail"], settled_final)[1].mean(),
     }
 
-    # design review figures of the core, in steady state
-    for side, other in (("p", "n"), ("n", "p")):
+    # core amplitude of each side, settled
+    for side in "pn":
+        figures[f"collector_{side}_mv"] = waveform.amplitude(settled_time, s["c_" + side], settled_final) * 1e3
+    figures["collector_mismatch_pct"] = 100 * abs(figures["collector_p_mv"] - figures["collector_n_mv"]) / (
+        (figures["collector_p_mv"] + figures["collector_n_mv"]) / 2)
+
+    # design review figures of the core, at the end of the enable run
+    for side in "pn":
         collector, base = v["c_" + side], v["b_" + side]
         figures[f"base_ratio_{side}"] = waveform.amplitude(time, base, final) / waveform.amplitude(time, collector, final)
         figures[f"vbc_forward_peak_{side}_v"] = waveform.window(time, base - collector, final)[1].max()
         figures[f"vce_min_core_{side}_v"] = waveform.window(time, collector - v["e"], final)[1].min()
         figures[f"lo_{side}_min_v"] = waveform.window(time, v["lo_" + side], final)[1].min()
 
-    pulldown = Path(folder) / "lo_pulldown.data"
-    if pulldown.exists():
-        pull_time, currents = waveform.read(pulldown, 2)
-        for side, current in zip("pn", currents):
-            figures[f"pulldown_{side}_min_ma"] = waveform.window(pull_time, current, pull_time[-1] - FINAL_S)[1].min() * 1e3
+    pull_time, currents = waveform.read(Path(folder) / "lo_pulldown.data", 2)
+    for side, current in zip("pn", currents):
+        figures[f"pulldown_{side}_min_ma"] = waveform.window(pull_time, current, pull_time[-1] - FINAL_S)[1].min() * 1e3
     return figures
 
 

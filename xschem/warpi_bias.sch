@@ -7,11 +7,14 @@ E {}
 T {Warpi bias} -200 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -440 0 0 {name=p1 lab=iref}
 C {iopin.sym} -200 -410 0 0 {name=p2 lab=en}
-C {iopin.sym} -200 -380 0 0 {name=p3 lab=vbb}
-C {iopin.sym} -200 -350 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -200 -320 0 0 {name=p5 lab=en_buf}
-C {iopin.sym} -200 -290 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 -260 0 0 {name=p7 lab=vss}
+C {iopin.sym} -200 -380 0 0 {name=p3 lab=c_p}
+C {iopin.sym} -200 -350 0 0 {name=p4 lab=c_n}
+C {iopin.sym} -200 -320 0 0 {name=p5 lab=vbb}
+C {iopin.sym} -200 -290 0 0 {name=p6 lab=vtail}
+C {iopin.sym} -200 -260 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -200 -230 0 0 {name=p8 lab=en_buf}
+C {iopin.sym} -200 -200 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -200 -170 0 0 {name=p10 lab=vss}
 T {Reference and mirrors} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Mref_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -29,25 +32,25 @@ C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
 T {Pin diode, lower half: 5 uA/um, the pin sits near 0.4 V and settles fast on the 2 pF line} 70 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mmirror_top l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mmirror_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
 C {lab_pin.sym} 20 -210 0 1 {name=l9 lab=pgate}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 20 -150 0 1 {name=l11 lab=mirror_mid}
 C {lab_pin.sym} 20 -180 0 1 {name=l12 lab=vss}
-T {Half of the pin diode's upper half} 70 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=Mmirror_bottom l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Copy of the pin diode's upper half} 70 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=Mmirror_bottom l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=mirror_mid}
 C {lab_pin.sym} -20 -80 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l16 lab=vss}
-T {Half of the pin diode: 50 uA into the pMOS diode} 70 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpgate_diode l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Copy of the pin diode: 100 uA into the pMOS diode, which drives every pMOS source of the block} 70 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpgate_diode l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 20 10 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 40 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=pgate}
@@ -69,7 +72,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 820 -370 0 1 {name=l27 lab=vbn}
 C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=vdd}
-T {Twice the pMOS diode: 100 uA} 870 -420 0 0 0.2 0.2 {}
+T {Same density as the pMOS diode: 100 uA} 870 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=Mvbn_diode l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -78,26 +81,26 @@ C {lab_pin.sym} 780 -300 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 820 -300 0 1 {name=l32 lab=vss}
 T {The 50 uA/um reference diode of the macro} 870 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=Mrail_source l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=Mrail_source l=0.3u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=41.2p ad=38p ps=436u pd=415.2u}
 C {lab_pin.sym} 820 -210 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 -180 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 820 -150 0 1 {name=l35 lab=rail}
 C {lab_pin.sym} 820 -180 0 1 {name=l36 lab=vdd}
-T {Twice the pMOS diode: 100 uA} 870 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=Mrail_diode l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Ten times the pMOS diode: 1 mA, so en_buf recovers from the gates' charge in about 1 ns} 870 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=Mrail_diode l=0.3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {lab_pin.sym} 820 -110 0 1 {name=l37 lab=rail}
 C {lab_pin.sym} 780 -80 0 0 {name=l38 lab=rail}
 C {lab_pin.sym} 820 -50 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 820 -80 0 1 {name=l40 lab=vss}
-T {Copy of the vbn diode, so the rail settles at vbn} 870 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=Crail model=cap_cmim w=80e-6 l=80e-6 m=4 spiceprefix=X}
+T {Ten copies of the vbn diode at the same density, so the rail sits at vbn with ten times the conductance} 870 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=Crail model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 10 0 0 {name=l41 lab=rail}
 C {lab_pin.sym} 800 70 0 0 {name=l42 lab=vss}
-T {38 pF: en_buf takes 0.5 pC, so the rail dips 3 to 4 %} 840 20 0 0 0.2 0.2 {}
+T {8 pF: takes the first charge of the en_buf gates; with the 1 mA diode the rail is back within 2 % in 2.5 ns} 840 20 0 0 0.2 0.2 {}
 T {Base bias replica} 1600 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=Mreplica_source l=0.3u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -106,7 +109,7 @@ C {lab_pin.sym} 1620 -430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1580 -400 0 0 {name=l44 lab=pgate}
 C {lab_pin.sym} 1620 -370 0 1 {name=l45 lab=replica}
 C {lab_pin.sym} 1620 -400 0 1 {name=l46 lab=vdd}
-T {6.5 times the pMOS diode: 0.31 mA, the largest that keeps vdd - vbb above 0.18 V at ss_0C_1v14} 1670 -420 0 0 0.2 0.2 {}
+T {3.25 times the pMOS diode: 0.31 mA, the largest that keeps vdd - vbb above 0.18 V at ss_0C_1v14} 1670 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=Qreplica model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 -310 0 1 {name=l47 lab=replica}
 C {lab_pin.sym} 1580 -280 0 0 {name=l48 lab=replica}
@@ -216,3 +219,166 @@ C {lab_pin.sym} 3700 -410 0 0 {name=l102 lab=vss}
 C {capa.sym} 3800 -440 0 0 {name=Cw_en_d value=5f m=1}
 C {lab_pin.sym} 3800 -470 0 0 {name=l103 lab=en_d}
 C {lab_pin.sym} 3800 -410 0 0 {name=l104 lab=vss}
+T {Amplitude loop} 4000 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4000 -400 0 0 {name=Qdet_p model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 -430 0 1 {name=l1001 lab=vdd}
+C {lab_pin.sym} 3980 -400 0 0 {name=l1002 lab=c_p}
+C {lab_pin.sym} 4020 -370 0 1 {name=l1003 lab=det}
+C {lab_pin.sym} 4020 -400 0 1 {name=l1004 lab=vss}
+T {Peak detector: the shared emitter follows the higher collector} 4070 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4000 -280 0 0 {name=Qdet_n model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 -310 0 1 {name=l1005 lab=vdd}
+C {lab_pin.sym} 3980 -280 0 0 {name=l1006 lab=c_n}
+C {lab_pin.sym} 4020 -250 0 1 {name=l1007 lab=det}
+C {lab_pin.sym} 4020 -280 0 1 {name=l1008 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -160 0 0 {name=Mdet_sink l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4020 -190 0 1 {name=l1009 lab=det}
+C {lab_pin.sym} 3980 -160 0 0 {name=l1010 lab=vbn}
+C {lab_pin.sym} 4020 -130 0 1 {name=l1011 lab=vss}
+C {lab_pin.sym} 4020 -160 0 1 {name=l1012 lab=vss}
+T {Droop of about 10 mV a half cycle with Cdet, so the detector follows a falling envelope in a few cycles} 4070 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -40 0 0 {name=Cdet model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -70 0 0 {name=l1013 lab=det}
+C {lab_pin.sym} 4000 -10 0 0 {name=l1014 lab=vss}
+T {Cdet, 0.1 pF} 4040 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 80 0 0 {name=Rset w=0.5e-6 l=5.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 50 0 0 {name=l1015 lab=det}
+C {lab_pin.sym} 4000 110 0 0 {name=l1016 lab=det_s}
+T {Set amplitude: the set current drops it across this rppd, so the loop settles where the detected amplitude equals the drop} 4040 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 200 0 0 {name=Mset_sink l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 4020 170 0 1 {name=l1017 lab=det_s}
+C {lab_pin.sym} 3980 200 0 0 {name=l1018 lab=vbn}
+C {lab_pin.sym} 4020 230 0 1 {name=l1019 lab=vss}
+C {lab_pin.sym} 4020 200 0 1 {name=l1020 lab=vss}
+T {Set current from IREF through vbn} 4070 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4800 -400 0 0 {name=Qrep model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4820 -430 0 1 {name=l1021 lab=vdd}
+C {lab_pin.sym} 4780 -400 0 0 {name=l1022 lab=vdd}
+C {lab_pin.sym} 4820 -370 0 1 {name=l1023 lab=rep}
+C {lab_pin.sym} 4820 -400 0 1 {name=l1024 lab=vss}
+T {Replica detector: base at the collectors' DC level} 4870 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -280 0 0 {name=Mrep_sink l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {lab_pin.sym} 4820 -310 0 1 {name=l1025 lab=rep}
+C {lab_pin.sym} 4780 -280 0 0 {name=l1026 lab=vbn}
+C {lab_pin.sym} 4820 -250 0 1 {name=l1027 lab=vss}
+C {lab_pin.sym} 4820 -280 0 1 {name=l1028 lab=vss}
+T {Same current as the detector follower, so the two Vbe cancel} 4870 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -160 0 0 {name=Mamp_tail l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+C {lab_pin.sym} 4820 -190 0 1 {name=l1029 lab=vdd}
+C {lab_pin.sym} 4780 -160 0 0 {name=l1030 lab=pgate}
+C {lab_pin.sym} 4820 -130 0 1 {name=l1031 lab=amp_s}
+C {lab_pin.sym} 4820 -160 0 1 {name=l1032 lab=vdd}
+T {Error amplifier tail, from the pMOS diode} 4870 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 -40 0 0 {name=Rdeg_det w=1e-6 l=4.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 -70 0 0 {name=l1033 lab=amp_s}
+C {lab_pin.sym} 4800 -10 0 0 {name=l1034 lab=s_det}
+T {Degeneration: the pair stays linear over the whole start-up error, so the slew and the loop bandwidth go together} 4840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 80 0 0 {name=Rdeg_rep w=1e-6 l=4.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 50 0 0 {name=l1035 lab=amp_s}
+C {lab_pin.sym} 4800 110 0 0 {name=l1036 lab=s_rep}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {lab_pin.sym} 5620 -430 0 1 {name=l1037 lab=s_det}
+C {lab_pin.sym} 5580 -400 0 0 {name=l1038 lab=det_s}
+C {lab_pin.sym} 5620 -370 0 1 {name=l1039 lab=vtail}
+C {lab_pin.sym} 5620 -400 0 1 {name=l1040 lab=vdd}
+T {Pair: a low detected amplitude pulls vtail up} 5670 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {lab_pin.sym} 5620 -310 0 1 {name=l1041 lab=s_rep}
+C {lab_pin.sym} 5580 -280 0 0 {name=l1042 lab=rep}
+C {lab_pin.sym} 5620 -250 0 1 {name=l1043 lab=load}
+C {lab_pin.sym} 5620 -280 0 1 {name=l1044 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -160 0 0 {name=Mload_diode l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 5620 -190 0 1 {name=l1045 lab=load}
+C {lab_pin.sym} 5580 -160 0 0 {name=l1046 lab=load}
+C {lab_pin.sym} 5620 -130 0 1 {name=l1047 lab=vss}
+C {lab_pin.sym} 5620 -160 0 1 {name=l1048 lab=vss}
+T {l = 0.5 um for output resistance: DC gain near 20} 5670 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -40 0 0 {name=Mload_out l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 5620 -70 0 1 {name=l1049 lab=vtail}
+C {lab_pin.sym} 5580 -40 0 0 {name=l1050 lab=load}
+C {lab_pin.sym} 5620 -10 0 1 {name=l1051 lab=vss}
+C {lab_pin.sym} 5620 -40 0 1 {name=l1052 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 80 0 0 {name=Mhold l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 5620 50 0 1 {name=l1053 lab=vtail}
+C {lab_pin.sym} 5580 80 0 0 {name=l1054 lab=en_n}
+C {lab_pin.sym} 5620 110 0 1 {name=l1055 lab=vss}
+C {lab_pin.sym} 5620 80 0 1 {name=l1056 lab=vss}
+T {Holds vtail at ground while en is low} 5670 60 0 0 0.2 0.2 {}
+T {Start clamp} 6400 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -400 0 0 {name=Mstart_source l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 6420 -430 0 1 {name=l1057 lab=vdd}
+C {lab_pin.sym} 6380 -400 0 0 {name=l1058 lab=pgate}
+C {lab_pin.sym} 6420 -370 0 1 {name=l1059 lab=start_gate}
+C {lab_pin.sym} 6420 -400 0 1 {name=l1060 lab=vdd}
+T {A few uA: two tail-like diodes sit near threshold} 6470 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 -280 0 0 {name=Mstart_upper l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 -310 0 1 {name=l1061 lab=start_gate}
+C {lab_pin.sym} 6380 -280 0 0 {name=l1062 lab=start_gate}
+C {lab_pin.sym} 6420 -250 0 1 {name=l1063 lab=start_mid}
+C {lab_pin.sym} 6420 -280 0 1 {name=l1064 lab=vss}
+T {Replica of the follower} 6470 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 -160 0 0 {name=Mstart_lower l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 -190 0 1 {name=l1065 lab=start_mid}
+C {lab_pin.sym} 6380 -160 0 0 {name=l1066 lab=start_mid}
+C {lab_pin.sym} 6420 -130 0 1 {name=l1067 lab=vss}
+C {lab_pin.sym} 6420 -160 0 1 {name=l1068 lab=vss}
+T {Replica of the tail: start_mid sits at the tail's own threshold at every corner} 6470 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -40 0 0 {name=Mstart_switch l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 -70 0 1 {name=l1069 lab=vdd}
+C {lab_pin.sym} 6380 -40 0 0 {name=l1070 lab=en_n}
+C {lab_pin.sym} 6420 -10 0 1 {name=l1071 lab=start_drain}
+C {lab_pin.sym} 6420 -40 0 1 {name=l1072 lab=vdd}
+T {Off while disabled, so the hold wins} 6470 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 80 0 0 {name=Mstart_follower l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 50 0 1 {name=l1073 lab=start_drain}
+C {lab_pin.sym} 6380 80 0 0 {name=l1074 lab=start_gate}
+C {lab_pin.sym} 6420 110 0 1 {name=l1075 lab=vtail}
+C {lab_pin.sym} 6420 80 0 1 {name=l1076 lab=vss}
+T {At enable it lifts vtail to threshold at once and lets go above it; the error amplifier takes vtail from there} 6470 60 0 0 0.2 0.2 {}
+T {Estimated wire loads of the loop} 3200 500 0 0 0.2 0.2 {}
+C {capa.sym} 3200 560 0 0 {name=Cw_det value=3f m=1}
+C {lab_pin.sym} 3200 530 0 0 {name=l1077 lab=det}
+C {lab_pin.sym} 3200 590 0 0 {name=l1078 lab=vss}
+C {capa.sym} 3300 560 0 0 {name=Cw_det_s value=2f m=1}
+C {lab_pin.sym} 3300 530 0 0 {name=l1079 lab=det_s}
+C {lab_pin.sym} 3300 590 0 0 {name=l1080 lab=vss}
+C {capa.sym} 3400 560 0 0 {name=Cw_rep value=2f m=1}
+C {lab_pin.sym} 3400 530 0 0 {name=l1081 lab=rep}
+C {lab_pin.sym} 3400 590 0 0 {name=l1082 lab=vss}
+C {capa.sym} 3500 560 0 0 {name=Cw_vtail value=10f m=1}
+C {lab_pin.sym} 3500 530 0 0 {name=l1083 lab=vtail}
+C {lab_pin.sym} 3500 590 0 0 {name=l1084 lab=vss}
+C {capa.sym} 3600 560 0 0 {name=Cw_load value=2f m=1}
+C {lab_pin.sym} 3600 530 0 0 {name=l1085 lab=load}
+C {lab_pin.sym} 3600 590 0 0 {name=l1086 lab=vss}
+C {capa.sym} 3700 560 0 0 {name=Cw_amp_s value=3f m=1}
+C {lab_pin.sym} 3700 530 0 0 {name=l1087 lab=amp_s}
+C {lab_pin.sym} 3700 590 0 0 {name=l1088 lab=vss}
