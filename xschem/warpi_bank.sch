@@ -116,10 +116,3 @@ C {lab_pin.sym} 960 80 0 1 {name=l62 lab=c_n}
 C {lab_pin.sym} 840 100 0 0 {name=l63 lab=code4}
 C {lab_pin.sym} 840 120 0 0 {name=l64 lab=off4}
 C {lab_pin.sym} 960 120 0 1 {name=l65 lab=vss}
-C {capa.sym} 1100 100 0 0 {name=Cw_c_p value=5f m=1}
-C {lab_pin.sym} 1100 70 0 0 {name=l66 lab=c_p}
-C {lab_pin.sym} 1100 130 0 0 {name=l67 lab=vss}
-C {capa.sym} 1200 100 0 0 {name=Cw_c_n value=5f m=1}
-C {lab_pin.sym} 1200 70 0 0 {name=l68 lab=c_n}
-C {lab_pin.sym} 1200 130 0 0 {name=l69 lab=vss}
-T {Estimated wire loads of the bank's rails, replaced by extraction once drawn} 1100 20 0 0 0.2 0.2 {}
