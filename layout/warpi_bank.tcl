@@ -35,6 +35,8 @@ proc generate {device args} {
 
 load warpi_bank_devices
 box 0 0 0 0
+# Half-height contacts on the switch, because its strip-to-strip metal adds to the off capacitance.
+# The generator keeps the last parameters of a device type, so the inverter asks for its vias back.
 set switch [generate sg13_lv_nmos w 1 l 0.13 nf 2 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0 diffcov 50]
 set inv_n [generate sg13_lv_nmos w 1 l 0.13 nf 1 guard 0 botc 0 viagate 0 viasrc 100 viadrn 100]
 set inv_p [generate sg13_lv_pmos w 2 l 0.13 nf 1 guard 0 topc 0 viagate 0]
