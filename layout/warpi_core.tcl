@@ -1,7 +1,7 @@
 # Warpi core layout: writes build/layout/warpi_core.gds
 
 # each tail half, beside its transistor (total width in um)
-set tail_w 125
+set tail_w 120
 set tail_l 0.13
 set tail_nf 10
 
@@ -133,7 +133,7 @@ set pitch [expr {$tail_l + 0.38}]
 set first [expr {-$pitch * $tail_nf / 2.0}]
 
 # emitter strap on Metal3 across both transistors and both tails
-box_um [expr {$xt - 1.0}] -0.785 [expr {-$xt + 1.0}] 0.77
+box_um [expr {$xt + $first - 0.3}] -0.785 [expr {-$xt - $first + 0.3}] 0.77
 paint metal3
 both via2 [expr {$xc - $bar + 0.1}] -0.6 [expr {$xc + $bar - 0.1}] 0.6
 for {set finger 0} {$finger <= $tail_nf} {incr finger} {

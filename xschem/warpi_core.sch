@@ -29,23 +29,24 @@ T {C1 15 fF: small beside the bank, so the bank sets most of the tank} 120 -200 
 C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=C1n model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -180 0 0 {name=l11 lab=c_n}
 C {lab_pin.sym} 400 -120 0 0 {name=l12 lab=b_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=Mtail_p l=0.13u w=125u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=Mtail_p l=0.13u w=120u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27.5p ad=23.75p ps=154.4u pd=128.8u}
+as=26.4p ad=22.8p ps=148.4u pd=123.8u}
 C {lab_pin.sym} 170 120 0 1 {name=l13 lab=e}
 C {lab_pin.sym} 130 150 0 0 {name=l14 lab=vtail}
 C {lab_pin.sym} 170 180 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 170 150 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 150 0 0 {name=Mtail_n l=0.13u w=125u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 150 0 0 {name=Mtail_n l=0.13u w=120u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27.5p ad=23.75p ps=154.4u pd=128.8u}
+as=26.4p ad=22.8p ps=148.4u pd=123.8u}
 C {lab_pin.sym} 570 120 0 1 {name=l17 lab=e}
 C {lab_pin.sym} 530 150 0 0 {name=l18 lab=vtail}
 C {lab_pin.sym} 570 180 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 570 150 0 1 {name=l20 lab=vss}
 T {Tail split in two, one beside each transistor, gate from the amplitude loop.
 It sits in triode with 0.05 to 0.2 V across it. 250 um at l = 0.13 um carries the
-8 mA that ss_0C_1v14 needs at code 31 below the 0.7 V that the loop can give there,
+8 mA that ss_0C_1v14 needs at code 31 below the 0.7 V that the loop can give there
+(12 um fingers, the generator's grid),
 and keeps the gate small, so the loop slews it quickly at enable.
 Drains on the inner fingers, so e carries the smaller junction.
 A resistor tail let the rectified emitter voltage raise the current with the swing.} 200 200 0 0 0.2 0.2 {}
