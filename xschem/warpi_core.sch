@@ -44,7 +44,7 @@ C {lab_pin.sym} 530 150 0 0 {name=l18 lab=vtail}
 C {lab_pin.sym} 570 180 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 570 150 0 1 {name=l20 lab=vss}
 T {Tail split in two, one beside each transistor, gate from the amplitude loop.
-It sits in triode with 0.05 to 0.2 V across it. 250 um at l = 0.13 um carries the
+It sits in triode with 0.05 to 0.2 V across it. 240 um at l = 0.13 um carries the
 8 mA that ss_0C_1v14 needs at code 31 below the 0.7 V that the loop can give there
 (12 um fingers, the generator's grid),
 and keeps the gate small, so the loop slews it quickly at enable.
