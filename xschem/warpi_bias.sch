@@ -284,17 +284,17 @@ T {Degeneration: the pair stays linear over the whole start-up error, so the sle
 C {sg13g2_pr/rppd.sym} 4800 80 0 0 {name=Rdeg_rep w=1e-6 l=4.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 50 0 0 {name=l1035 lab=amp_s}
 C {lab_pin.sym} 4800 110 0 0 {name=l1036 lab=s_rep}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=13.6p ad=7.6p ps=81.36u pd=40.76u}
 C {lab_pin.sym} 5620 -430 0 1 {name=l1037 lab=s_det}
 C {lab_pin.sym} 5580 -400 0 0 {name=l1038 lab=det_s}
 C {lab_pin.sym} 5620 -370 0 1 {name=l1039 lab=vtail}
 C {lab_pin.sym} 5620 -400 0 1 {name=l1040 lab=vdd}
 T {Pair: a low detected amplitude pulls vtail up} 5670 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=13.6p ad=7.6p ps=81.36u pd=40.76u}
 C {lab_pin.sym} 5620 -310 0 1 {name=l1041 lab=s_rep}
 C {lab_pin.sym} 5580 -280 0 0 {name=l1042 lab=rep}
 C {lab_pin.sym} 5620 -250 0 1 {name=l1043 lab=load}
@@ -323,30 +323,30 @@ C {lab_pin.sym} 5620 110 0 1 {name=l1055 lab=vss}
 C {lab_pin.sym} 5620 80 0 1 {name=l1056 lab=vss}
 T {Holds vtail at ground while en is low} 5670 60 0 0 0.2 0.2 {}
 T {Start clamp} 6400 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -400 0 0 {name=Mstart_source l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -400 0 0 {name=Mstart_source l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 6420 -430 0 1 {name=l1057 lab=vdd}
 C {lab_pin.sym} 6380 -400 0 0 {name=l1058 lab=pgate}
 C {lab_pin.sym} 6420 -370 0 1 {name=l1059 lab=start_gate}
 C {lab_pin.sym} 6420 -400 0 1 {name=l1060 lab=vdd}
-T {A few uA: two tail-like diodes sit near threshold} 6470 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 -280 0 0 {name=Mstart_upper l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {4 uA: 4 uA/um in the diodes below} 6470 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 -280 0 0 {name=Mstart_upper l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 6420 -310 0 1 {name=l1061 lab=start_gate}
 C {lab_pin.sym} 6380 -280 0 0 {name=l1062 lab=start_gate}
 C {lab_pin.sym} 6420 -250 0 1 {name=l1063 lab=start_mid}
 C {lab_pin.sym} 6420 -280 0 1 {name=l1064 lab=vss}
-T {Replica of the follower} 6470 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 -160 0 0 {name=Mstart_lower l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Replica of the follower at its density when it lets go} 6470 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 -160 0 0 {name=Mstart_lower l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 6420 -190 0 1 {name=l1065 lab=start_mid}
 C {lab_pin.sym} 6380 -160 0 0 {name=l1066 lab=start_mid}
 C {lab_pin.sym} 6420 -130 0 1 {name=l1067 lab=vss}
 C {lab_pin.sym} 6420 -160 0 1 {name=l1068 lab=vss}
-T {Replica of the tail: start_mid sits at the tail's own threshold at every corner} 6470 -180 0 0 0.2 0.2 {}
+T {Tail-like diode at 4 uA/um: start_mid is the vtail of a 1.2 to 1.8 mA tail at every corner, below any code's need and near the start threshold of code 31 at ss_0C_1v14} 6470 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -40 0 0 {name=Mstart_switch l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 6420 50 0 1 {name=l1073 lab=start_drain}
 C {lab_pin.sym} 6380 80 0 0 {name=l1074 lab=start_gate}
 C {lab_pin.sym} 6420 110 0 1 {name=l1075 lab=vtail}
 C {lab_pin.sym} 6420 80 0 1 {name=l1076 lab=vss}
-T {At enable it lifts vtail to threshold at once and lets go above it; the error amplifier takes vtail from there} 6470 60 0 0 0.2 0.2 {}
+T {At enable it lifts vtail to start_mid at once and lets go above it; the error amplifier takes vtail from there} 6470 60 0 0 0.2 0.2 {}
 T {Estimated wire loads of the loop} 3200 500 0 0 0.2 0.2 {}
 C {capa.sym} 3200 560 0 0 {name=Cw_det value=3f m=1}
 C {lab_pin.sym} 3200 530 0 0 {name=l1077 lab=det}
