@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench layout clean
+.PHONY: all build test check sim trim bench layout crossings clean
 
 all: build
 
@@ -37,6 +37,21 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/layout/$*.log; exit 1; }
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI:
+# make -j4 crossings; every run keeps its own folder, and misses are recorded, not fatal
+CROSSINGS := ss_85C_1v14 ff_0C_1v26 ff_85C_1v14 ss_bcs_0C_1v14 ff_wcs_85C_1v26
+CROSSING_BENCHES := bias buffer divider range
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h "^row\|^[a-z_]* [a-z0-9_]*[CV][0-9]" $(CROSSING_RUNS)
+
+build/crossings/%.log: build layout
+	@mkdir -p build/crossings
+	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	signoff sim crossings/warpi_crossings.toml $$bench --corner $$corner --out build/crossings/$* >$@ 2>&1; \
+	grep -q "^$$bench $$corner" $@ || { tail -n 5 $@; echo "no figures from $$bench at $$corner"; exit 1; }
 
 # unit tests of the measurement code
 test:
