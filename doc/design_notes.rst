@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix.
+Each entry is a design failure met while building the macro, with its cause and the fix. The
+first cut's entries come first, then those of the amplitude loop and the drawn cells.
 
 Resistor tail could not limit the amplitude
 -------------------------------------------
@@ -42,7 +43,7 @@ and 31 before the bias and divider cells existed, with stand-ins for them.
 Amplitude falls by half from code 0 to code 31
 ----------------------------------------------
 
-Open. The windings' series resistance is fixed for Q = 10 at 60 GHz, so the tank resistance grows
+Closed by the amplitude loop (below). The windings' series resistance is fixed for Q = 10 at 60 GHz, so the tank resistance grows
 roughly as the square of frequency, and the bank's own loss adds at high codes. The collector
 swing falls from about 0.56 V at code 0 to 0.24 V at code 31 with the same tail current, which
 puts vce_peak at risk at code 0 and lo_swing at code 31. A tail current that follows the code,
@@ -139,7 +140,8 @@ from the lower en_buf, so the divider stays open with the amplitude work (divide
 Open at the slow corner: code 31 hardly starts
 ----------------------------------------------
 
-Open. In the lo bench at ss_0C_1v14, code 31, the LO swing is 2 mV after 6 ns (t90 4.8 ns).
+Superseded by the amplitude loop, which sets the tail at every code; the loop's own start at
+this corner is still open (below). In the first cut's lo bench at ss_0C_1v14, code 31, the LO swing is 2 mV after 6 ns (t90 4.8 ns).
 The tank resistance is lowest at code 31 (see the note on amplitude against code), and 3 mA of
 tail current at 0 C and 1.14 V leaves a small-signal loop gain near one. More tail current at
 high codes, or a flatter tank resistance, would mend this together with lo_swing.
@@ -147,7 +149,8 @@ high codes, or a flatter tank resistance, would mend this together with lo_swing
 Open at the fast corner: peak Vce 1.517 V at code 0
 ---------------------------------------------------
 
-Open. At ff_85C_1v26, code 0, the core's off transistor sees 1.517 V, over the 1.5 V row, while
+Superseded by the amplitude loop; the settled Vce at this corner is now under 1.5 V, and the
+start-up overshoot is open (below). In the first cut, at ff_85C_1v26, code 0, the core's off transistor sees 1.517 V, over the 1.5 V row, while
 code 31 reaches only 1.34 V. It is the same spread of amplitude over code as above.
 
 The common-mode figure refused the fast corner
@@ -160,3 +163,67 @@ collectors, while the 30 ohm across the collectors keeps the differential mode i
 Fix: the guard now refuses a differential part over half the first ring, which a starting
 oscillation passes within the window, and the unit tests cover a large, a growing and a small
 steady differential part.
+
+Amplitude loop
+==============
+
+The entries below were met while closing the corners with the amplitude loop. The loop's
+prototypes were ngspice decks around the schematic netlists of that time, with an extra tail
+device beside the core's own and the loop as a SPICE subcircuit, run at tt_27C_1v20,
+ss_0C_1v14 and ff_85C_1v26, codes 0 and 31, from a kick at enable, 8 ns at 0.2 ps. They are
+not part of the project; the figures quoted are theirs unless a bench is named.
+
+A current-mode loop regulated too loosely
+-----------------------------------------
+
+The first loop fed the detector-side drain of a pMOS pair into a diode-connected nMOS that
+mirrored into the core's tail. It started fast, but the collector amplitude ran from 0.20 V
+(ss_0C_1v14, code 31, the pair fully steered) to 0.57 V (ff_85C_1v26, code 0), and the
+start-up reached 0.74 V at ff. Cause: the pair needs about ±100 mV to steer its current, and
+a saturated diode against a tail in triode makes the tail current follow only the square root
+of the pair's current, so the loop gain is low where it matters. Fix: an integrating error
+amplifier, a five-transistor OTA whose output node is vtail itself.
+
+A lead zero on vtail slowed the start
+-------------------------------------
+
+A series rppd and MIM from vtail to ground, meant to give the integrator a proportional part,
+put 0.6 pF more on vtail. The OTA then slewed vtail so slowly that the start took 3.4 ns at
+tt_27C_1v20 and 4.4 ns at ss_0C_1v14, code 31. Fix: no zero; the tail's own gate is the
+integrating capacitance, and the OTA's degeneration sets the loop bandwidth.
+
+A derivative path clamped vtail
+-------------------------------
+
+A MIM from the detector node to the gate of an nMOS that pulls vtail down was meant to catch
+the start-up overshoot. The detector's ripple at twice f0 reached the gate and was rectified
+by the transistor, which held vtail near 0.24 V: ss_0C_1v14, code 31 never started. Fix:
+dropped.
+
+A symmetrical OTA rang and starved
+----------------------------------
+
+A current-mirror OTA with a 1:2 output (so vtail could swing nearly to vdd) put the loop into
+a limit cycle, the envelope swinging from 0.10 to 0.50 V at tt_27C_1v20, code 0. Its 2 um
+mirror diodes also sat near 0.7 V at ss_0C_1v14 and pushed the pMOS pair into triode. Fix:
+back to the five-transistor OTA, degenerated by rppd so that the pair stays linear over the
+whole start-up error.
+
+A kick at enable overshot at the fast corner
+--------------------------------------------
+
+A 0.15 pF MIM from the enable buffer's second inverter to vtail lifted vtail through the
+tail's threshold at enable. At ff_85C_1v26 it put vtail at 0.53 V, over the 0.44 V that the
+loop settles at, and the amplitude overshot to 0.63 V (peak Vce 1.64 V). Cause: the kick
+scales with vdd and the capacitance ratio, not with the tail's threshold. Fix: a start clamp,
+a source follower whose gate sits two tail-like diode drops up, which lifts vtail to the
+tail's own threshold at enable and lets go above it.
+
+The bias started too slowly with the loop
+-----------------------------------------
+
+With the loop's amplifier tail and the 1 mA en_buf rail on the pMOS gate line, the bias bench
+gave 19.3 ns at tt_27C_1v20 and 20.5 ns at ss_0C_1v14 (row 20 ns). Cause: the line's gate
+capacitance grew about fourfold and the 50 uA diode charges it alone. Fix: the pin mirror and
+the pMOS diode at 100 uA, twice the width, so every pMOS source keeps its current. The bias
+bench then gave 15.7, 17.1 and 14.4 ns at tt, ss and ff.

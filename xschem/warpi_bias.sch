@@ -243,7 +243,7 @@ C {sg13g2_pr/cap_cmim.sym} 4000 -40 0 0 {name=Cdet model=cap_cmim w=8e-6 l=8e-6 
 C {lab_pin.sym} 4000 -70 0 0 {name=l1013 lab=det}
 C {lab_pin.sym} 4000 -10 0 0 {name=l1014 lab=vss}
 T {Cdet, 0.1 pF} 4040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 80 0 0 {name=Rset w=0.5e-6 l=5.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4000 80 0 0 {name=Rset w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 50 0 0 {name=l1015 lab=det}
 C {lab_pin.sym} 4000 110 0 0 {name=l1016 lab=det_s}
 T {Set amplitude: the set current drops it across this rppd, so the loop settles where the detected amplitude equals the drop} 4040 60 0 0 0.2 0.2 {}
@@ -284,17 +284,17 @@ T {Degeneration: the pair stays linear over the whole start-up error, so the sle
 C {sg13g2_pr/rppd.sym} 4800 80 0 0 {name=Rdeg_rep w=1e-6 l=4.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 50 0 0 {name=l1035 lab=amp_s}
 C {lab_pin.sym} 4800 110 0 0 {name=l1036 lab=s_rep}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p ad=7.6p ps=81.36u pd=40.76u}
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {lab_pin.sym} 5620 -430 0 1 {name=l1037 lab=s_det}
 C {lab_pin.sym} 5580 -400 0 0 {name=l1038 lab=det_s}
 C {lab_pin.sym} 5620 -370 0 1 {name=l1039 lab=vtail}
 C {lab_pin.sym} 5620 -400 0 1 {name=l1040 lab=vdd}
 T {Pair: a low detected amplitude pulls vtail up} 5670 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p ad=7.6p ps=81.36u pd=40.76u}
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {lab_pin.sym} 5620 -310 0 1 {name=l1041 lab=s_rep}
 C {lab_pin.sym} 5580 -280 0 0 {name=l1042 lab=rep}
 C {lab_pin.sym} 5620 -250 0 1 {name=l1043 lab=load}
