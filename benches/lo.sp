@@ -50,7 +50,7 @@ save v(xdut.c_p) v(xdut.c_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.e) v(lo_p) v(l
 + v(xdut.xdivider.ck_p) v(xdut.xdivider.ck_n) v(xdut.xdivider.m_p) v(xdut.xdivider.m_n)
 + v(xdut.xdivider.s_p) v(xdut.xdivider.s_n) v(xdut.xdivider.e_mt) v(xdut.xdivider.e_mh)
 + v(xdut.xdivider.e_st) v(xdut.xdivider.e_sh) v(xdut.xdivider.e_o)
-+ v(xdut.xbias.replica) v(xdut.xbias.replica_tail)
++ v(xdut.xbias.replica) v(xdut.xbias.replica_tail) v(xdut.xbias.det) v(xdut.xbias.rep)
 + @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_nmos[ids]
 tran 0.2p 6n 0 0.2p
 wrdata lo_wave.data v(xdut.c_p) v(xdut.c_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.e) v(lo_p) v(lo_n)
@@ -75,8 +75,10 @@ let vce_slave_hold_n = v(xdut.xdivider.s_n) - v(xdut.xdivider.e_sh)
 let vce_output_p = v(div_p) - v(xdut.xdivider.e_o)
 let vce_output_n = v(div_n) - v(xdut.xdivider.e_o)
 let vce_replica = v(xdut.xbias.replica) - v(xdut.xbias.replica_tail)
+let vce_detector = v(vdd) - v(xdut.xbias.det)
+let vce_detector_replica = v(vdd) - v(xdut.xbias.rep)
 wrdata lo_vce.data vce_core_p vce_core_n vce_buffer_p vce_buffer_n vce_follower_p vce_follower_n
 + vce_master_p vce_master_n vce_master_hold_p vce_master_hold_n vce_slave_p vce_slave_n
-+ vce_slave_hold_p vce_slave_hold_n vce_output_p vce_output_n vce_replica
++ vce_slave_hold_p vce_slave_hold_n vce_output_p vce_output_n vce_replica vce_detector vce_detector_replica
 .endc
 .end
