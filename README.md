@@ -7,8 +7,10 @@ pi-network differential CMOS oscillator circuit topology" (sections 2 and 3). A 
 switched-capacitor bank trims it to 60.00 GHz in production, an emitter-follower buffer drives the
 mixer's LO port, and a CML divide-by-2 gives the tester a 30 GHz output.
 
-This is a first cut on schematics. Nothing is drawn yet, and several rows of the specification
-are still missed at the corners (see the table and `signoff/pending`).
+An amplitude loop in the bias block holds the core's collector swing near 0.35 V single-ended at
+every code and corner by setting the core's tail current. The core and the bank are drawn in
+Magic and every macro bench simulates them extracted; the bias block is being drawn. Some rows of
+the specification are still missed at the corners (see the table and `signoff/pending`).
 
 ```
                  vdd                         vbb
@@ -20,7 +22,7 @@ are still missed at the corners (see the table and `signoff/pending`).
              c_p     c_n                 b_p     b_n
               |       |                   |       |
           +---+-------+-------------------+-------+----+
- en_buf ->|  warpi_core: Q1 Q2, C1 pair, tail           |
+ vtail -->|  warpi_core: Q1 Q2, C1 pair, split tail     |
           +---+-------+--------------------------------+
               |       |
   code ---->  warpi_bank (C2), across c_p and c_n
@@ -29,7 +31,7 @@ are still missed at the corners (see the table and `signoff/pending`).
               |
               +--> warpi_divider --> div_p, div_n --> tester pads
 
-  iref, en --> warpi_bias --> vbb (L2 centre tap), vbn, en_buf
+  iref, en, c_p, c_n --> warpi_bias --> vbb (L2 centre tap), vtail (amplitude loop), vbn, en_buf
 ```
 
 ## Ports
@@ -85,9 +87,11 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | Command | What it does |
 | --- | --- |
 | `make sim CORNER=ss_0C_1v14` | runs the trim procedure at that corner, then the lo bench at the code it found |
-| `make check` | netlists every schematic, runs the unit tests, then `signoff run` on each configuration |
+| `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run` on each configuration in signoff/ |
 | `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors |
 | `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing |
+| `make layout` | draws the core, bank and bias into build/layout/ |
+| `make -j4 crossings` | each block's shortest bench at the five crossing corners, outside CI |
 | `make test` | the unit tests of the measurement code |
 
 CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
@@ -97,12 +101,14 @@ CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
 
 | Bench | Deck | Figures |
 | --- | --- | --- |
-| lo | whole macro from en, noise-seeded, 6 ns at 0.2 ps | t90_ns, swing_mv, vce_peak_v, power_mw, divide_ratio and the design review's figures |
+| lo | whole macro, noise-seeded: a settled run with en high from the start, then a run from en, 6 ns each at 0.2 ps | t90_ns (against the settled swing), swing_mv (settled), vce_peak_v, power_mw, divide_ratio, and the design review's figures: each collector's amplitude, the emitter's DC level, the tail current, the buffer transfer, vtail, en_buf's sag |
 | range | codes 0, 16 and 31 from a small kick, 3 ns at 0.1 ps | f_code0_ghz, f_code16_ghz, f_code31_ghz, step_near_60ghz_mhz |
 | trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro | error_mhz, code, first_step_code |
+| loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after |
+| transformer | the transformer model alone, AC at 60 GHz | q_l1, q_l2 at the corner's temperature |
 | phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases with .noise | pn_1mhz_dbc (an estimate) |
 | bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
-| common_mode | equal kick at both collectors, differential mode held at rest | cm_ratio |
+| common_mode | equal 10 fC kick at both collectors, differential mode held at rest, so the loop holds the tail at its largest | cm_ratio, vtail_v |
 | divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
 | buffer | the buffer alone into the mixer load | swing_mv, pulldown_min_ma, cin_ff |
 
@@ -115,9 +121,11 @@ with the impulse sensitivity function, taken as stationary.
 | Path | Contents |
 | --- | --- |
 | xschem/ | the five leaf cells and the bank unit |
+| layout/ | one Magic Tcl script per drawn cell (`make layout` writes build/layout/), and png.py for their pictures |
+| crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
 | spice/ | the top level and the transformer model |
 | benches/ | ngspice decks and the shared bench loads (fixture.spice) |
 | warpi/ | measurement code: crossings, figures, trim procedure, phase-noise estimate |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the macro's configuration, one configuration per drawn cell, and the pending list |
 | doc/ | design review table and design notes |
