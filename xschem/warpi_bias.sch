@@ -197,28 +197,6 @@ C {lab_pin.sym} 2380 240 0 0 {name=l88 lab=en_n}
 C {lab_pin.sym} 2420 270 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2420 240 0 1 {name=l90 lab=vss}
 T {Holds en_buf at 0 V; small, so it lets go quickly} 2470 220 0 0 0.2 0.2 {}
-T {Estimated wire loads, replaced by extraction once drawn} 3200 -520 0 0 0.2 0.2 {}
-C {capa.sym} 3200 -440 0 0 {name=Cw_iref value=5f m=1}
-C {lab_pin.sym} 3200 -470 0 0 {name=l91 lab=iref}
-C {lab_pin.sym} 3200 -410 0 0 {name=l92 lab=vss}
-C {capa.sym} 3300 -440 0 0 {name=Cw_pgate value=5f m=1}
-C {lab_pin.sym} 3300 -470 0 0 {name=l93 lab=pgate}
-C {lab_pin.sym} 3300 -410 0 0 {name=l94 lab=vss}
-C {capa.sym} 3400 -440 0 0 {name=Cw_vbn value=3f m=1}
-C {lab_pin.sym} 3400 -470 0 0 {name=l95 lab=vbn}
-C {lab_pin.sym} 3400 -410 0 0 {name=l96 lab=vss}
-C {capa.sym} 3500 -440 0 0 {name=Cw_rail value=5f m=1}
-C {lab_pin.sym} 3500 -470 0 0 {name=l97 lab=rail}
-C {lab_pin.sym} 3500 -410 0 0 {name=l98 lab=vss}
-C {capa.sym} 3600 -440 0 0 {name=Cw_replica value=3f m=1}
-C {lab_pin.sym} 3600 -470 0 0 {name=l99 lab=replica}
-C {lab_pin.sym} 3600 -410 0 0 {name=l100 lab=vss}
-C {capa.sym} 3700 -440 0 0 {name=Cw_en_n value=10f m=1}
-C {lab_pin.sym} 3700 -470 0 0 {name=l101 lab=en_n}
-C {lab_pin.sym} 3700 -410 0 0 {name=l102 lab=vss}
-C {capa.sym} 3800 -440 0 0 {name=Cw_en_d value=5f m=1}
-C {lab_pin.sym} 3800 -470 0 0 {name=l103 lab=en_d}
-C {lab_pin.sym} 3800 -410 0 0 {name=l104 lab=vss}
 T {Amplitude loop} 4000 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4000 -400 0 0 {name=Qdet_p model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 4020 -430 0 1 {name=l1001 lab=vdd}
@@ -363,22 +341,3 @@ C {lab_pin.sym} 6380 80 0 0 {name=l1074 lab=start_gate}
 C {lab_pin.sym} 6420 110 0 1 {name=l1075 lab=vtail}
 C {lab_pin.sym} 6420 80 0 1 {name=l1076 lab=vss}
 T {At enable it lifts vtail to threshold at once and lets go above it; the error amplifier takes vtail from there} 6470 60 0 0 0.2 0.2 {}
-T {Estimated wire loads of the loop} 3200 500 0 0 0.2 0.2 {}
-C {capa.sym} 3200 560 0 0 {name=Cw_det value=3f m=1}
-C {lab_pin.sym} 3200 530 0 0 {name=l1077 lab=det}
-C {lab_pin.sym} 3200 590 0 0 {name=l1078 lab=vss}
-C {capa.sym} 3300 560 0 0 {name=Cw_det_s value=2f m=1}
-C {lab_pin.sym} 3300 530 0 0 {name=l1079 lab=det_s}
-C {lab_pin.sym} 3300 590 0 0 {name=l1080 lab=vss}
-C {capa.sym} 3400 560 0 0 {name=Cw_rep value=2f m=1}
-C {lab_pin.sym} 3400 530 0 0 {name=l1081 lab=rep}
-C {lab_pin.sym} 3400 590 0 0 {name=l1082 lab=vss}
-C {capa.sym} 3500 560 0 0 {name=Cw_vtail value=10f m=1}
-C {lab_pin.sym} 3500 530 0 0 {name=l1083 lab=vtail}
-C {lab_pin.sym} 3500 590 0 0 {name=l1084 lab=vss}
-C {capa.sym} 3600 560 0 0 {name=Cw_load value=2f m=1}
-C {lab_pin.sym} 3600 530 0 0 {name=l1085 lab=load}
-C {lab_pin.sym} 3600 590 0 0 {name=l1086 lab=vss}
-C {capa.sym} 3700 560 0 0 {name=Cw_amp_s value=3f m=1}
-C {lab_pin.sym} 3700 530 0 0 {name=l1087 lab=amp_s}
-C {lab_pin.sym} 3700 590 0 0 {name=l1088 lab=vss}
