@@ -238,18 +238,19 @@ foreach name {Mref_top_a Mmirror_top_a Mmirror_top_b Mref_top_b Mref_bottom_a Mm
     lassign [gate $name] x_gate y_iref_gate
 }
 h3 $y_iref_gate 0.3 $x_gate
-foreach {name parity dy} {Mref_top_a 0 8.5 Mref_top_b 0 8.5 Mmirror_top_a 0 7.0 Mmirror_top_b 0 7.0
-    Mref_top_a 1 3.0 Mref_top_b 1 3.0 Mref_bottom_a 0 3.0 Mref_bottom_b 0 3.0
-    Mmirror_top_a 1 1.5 Mmirror_top_b 1 1.5 Mmirror_bottom_a 0 1.5 Mmirror_bottom_b 0 1.5} {bus $name $parity $dy}
-h3 [expr {$y_t + 8.5}] [lx Mref_top_a 0] [lx Mref_top_b 4]
-h3 [expr {$y_t + 3.0}] [lx Mref_top_a 1] [lx Mref_bottom_b 0]
-h3 [expr {$y_t + 1.5}] [lx Mmirror_top_a 1] [lx Mmirror_bottom_b 0]
+# (drains on the inner strips, sources on the outer ones)
+foreach {name parity dy} {Mref_top_a 1 8.5 Mref_top_b 1 8.5 Mmirror_top_a 1 7.0 Mmirror_top_b 1 7.0
+    Mref_top_a 0 3.0 Mref_top_b 0 3.0 Mref_bottom_a 0 3.0 Mref_bottom_b 0 3.0
+    Mmirror_top_a 0 1.5 Mmirror_top_b 0 1.5 Mmirror_bottom_a 0 1.5 Mmirror_bottom_b 0 1.5} {bus $name $parity $dy}
+h3 [expr {$y_t + 8.5}] [lx Mref_top_a 1] [lindex [strips Mref_top_b 1] end]
+h3 [expr {$y_t + 3.0}] [lx Mref_top_a 0] [lx Mref_bottom_b 0]
+h3 [expr {$y_t + 1.5}] [lx Mmirror_top_a 0] [lx Mmirror_bottom_b 0]
 lassign $dev(Mref_top_a) x0
 wire $x0 $y_iref_gate $x0 [expr {$y_t + 8.5}]
 
 # pgate: a line at the mirror drains' height across the pMOS
 set y_pgate [expr {$y_t + 7.0}]
-h3 $y_pgate [lx Mmirror_top_a 0] [lindex $dev(Mstart_source) 0]
+h3 $y_pgate [lx Mmirror_top_a 1] [lindex $dev(Mstart_source) 0]
 set x_pgate_down [expr {$x_g1 - 1.0}]
 bus Mpgate_diode 1 3.5
 wire [lx Mpgate_diode 1] [expr {$y_t + 3.5}] [lx Mpgate_diode 1] $y_pgate

@@ -18,7 +18,7 @@ C {iopin.sym} -200 -170 0 0 {name=p10 lab=vss}
 T {Reference and mirrors} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Mref_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+as=21.2p ad=15.2p ps=124.2u pd=83.04u}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=pin_mid}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
 T {Pin diode, upper half: wide, so the lower half keeps its drain near the pin voltage} 70 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mref_bottom l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=pin_mid}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
 T {Pin diode, lower half: 5 uA/um, the pin sits near 0.4 V and settles fast on the 2 pF line} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mmirror_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+as=21.2p ad=15.2p ps=124.2u pd=83.04u}
 C {lab_pin.sym} 20 -210 0 1 {name=l9 lab=pgate}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 20 -150 0 1 {name=l11 lab=mirror_mid}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l12 lab=vss}
 T {Copy of the pin diode's upper half} 70 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=Mmirror_bottom l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=mirror_mid}
 C {lab_pin.sym} -20 -80 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=vss}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 -80 0 1 {name=l16 lab=vss}
 T {Copy of the pin diode: 100 uA into the pMOS diode, which drives every pMOS source of the block} 70 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpgate_diode l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {lab_pin.sym} 20 10 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 40 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=pgate}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 820 -300 0 1 {name=l32 lab=vss}
 T {The 50 uA/um reference diode of the macro} 870 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=Mrail_source l=0.3u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41.2p ad=38p ps=436u pd=415.2u}
+as=41p ad=38p ps=228.2u pd=207.6u}
 C {lab_pin.sym} 820 -210 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 -180 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 820 -150 0 1 {name=l35 lab=rail}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 4800 50 0 0 {name=l1035 lab=amp_s}
 C {lab_pin.sym} 4800 110 0 0 {name=l1036 lab=s_rep}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 5620 -430 0 1 {name=l1037 lab=s_det}
 C {lab_pin.sym} 5580 -400 0 0 {name=l1038 lab=det_s}
 C {lab_pin.sym} 5620 -370 0 1 {name=l1039 lab=vtail}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 5620 -400 0 1 {name=l1040 lab=vdd}
 T {Pair: a low detected amplitude pulls vtail up} 5670 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 5620 -310 0 1 {name=l1041 lab=s_rep}
 C {lab_pin.sym} 5580 -280 0 0 {name=l1042 lab=rep}
 C {lab_pin.sym} 5620 -250 0 1 {name=l1043 lab=load}
