@@ -1,7 +1,7 @@
-# warpi_bias layout: writes build/layout/warpi_bias.gds
+# warpi_bias layout, written to build/layout/warpi_bias.gds
 
-# Sizes: total width, length, fingers (um), as in xschem/warpi_bias.sch. The loop's may still move
-# while it is tuned: change a value here and rerun `make layout`.
+# MOS total width, length and fingers (um), as in the schematic. The loop's sizes may still move,
+# so the placement and wiring below follow these values and every other size.
 array set size {
     Mref_top        {80 0.3 8}     Mmirror_top     {80 0.3 8}
     Mref_bottom     {20 1 2}       Mmirror_bottom  {20 1 2}
@@ -24,14 +24,14 @@ array set size {
     Mstart_lower    {4 0.13 1}     Mstart_switch   {4 0.13 1}
     Mstart_follower {4 0.13 1}
 }
-# resistors: width, length (um)
+# rppd width and length, MIM sides (um)
 set r_vbb {2 2.1}
 set r_set {0.5 5.8}
 set r_deg {1 4.7}
-# MIM sides (um)
 set c_rail 73
 set c_replica 32
 set c_det 8
+
 set pmos {Mpgate_diode Mkeeper Mvbn_source Mrail_source Mreplica_source Minv1_p Minv2_p Mpass_p
     Mamp_tail Mamp_det Mamp_rep Mstart_source Mstart_switch}
 
@@ -39,15 +39,15 @@ set out build/layout
 file mkdir $out
 random seed 5
 
-# ---------------------------------------------------------------- drawing helpers (um)
+# ---------------------------------------------------------------- drawing (um)
 
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
-# a 0.2 um cut; pads of 0.5 by 0.3 um, long along each metal's direction (Metal1 and Metal3 across,
-# Metal2 and Metal4 up), which meets the minimum areas
+# Pads are 0.5 by 0.3 um, long along each metal's direction (Metal1 and Metal3 across, Metal2 and
+# Metal4 up), because a 0.3 um square is under the minimum area.
 proc pad {layer x y} {
     if {$layer in {m1 m3 m5}} {set dx 0.25; set dy 0.15} else {set dx 0.15; set dy 0.25}
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
@@ -59,16 +59,17 @@ proc via {type x y} {
 }
 proc vias {types x y} {foreach type $types {via $type $x $y}}
 
-# wires 0.3 um wide: horizontal on Metal3, vertical on Metal4, a Via3 where they meet
+# horizontal wires on Metal3, vertical ones on Metal4
 proc h3 {y x1 x2 {w 0.3}} {rect m3 [expr {min($x1, $x2) - 0.15}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $w / 2}]}
 proc v4 {x y1 y2 {w 0.3}} {rect m4 [expr {$x - $w / 2}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + 0.15}]}
-# Metal3 from (x1, y1) along y1, Metal4 up or down x2 to y2, Metal3 again to x3 when given
-# (the wires themselves give the Via3 pads their area, so these stay 0.3 um square)
+# Via3 at a bend: the wires give its pads their area, so they stay 0.3 um square and two bends
+# one track apart keep their spacing
 proc corner {x y} {
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect v3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+# Metal3 from (x1, y1) to x2, Metal4 to y2, Metal3 on to x3 when given
 proc wire {x1 y1 x2 y2 {x3 ""}} {
     if {$x1 != $x2} {h3 $y1 $x1 $x2}
     corner $x2 $y1
@@ -80,8 +81,8 @@ proc wire {x1 y1 x2 y2 {x3 ""}} {
 # ---------------------------------------------------------------- devices
 
 # Each size is generated once in a scratch cell and placed by its origin. The generator keeps the last
-# parameters of a device type, so every call gives them all.
-# (The generator makes no second instance of the same parameters, so each is asked for once.)
+# parameters of a device type, so every call gives them all, and it makes no second instance of the
+# same parameters, so each cell is remembered.
 proc generate {device args} {
     set key [list $device {*}$args]
     if {![info exists ::generated($key)]} {
@@ -94,7 +95,7 @@ proc generate {device args} {
     }
     return $::generated($key)
 }
-# a MOS of w, l and nf from the table, or a part of it with fewer fingers
+# a MOS from the table, or a part of it with fewer fingers
 proc mos_cell {name {nf ""}} {
     lassign $::size($name) w l fingers
     if {$nf eq ""} {set nf $fingers}
@@ -108,8 +109,8 @@ proc mos_cell {name {nf ""}} {
 load warpi_bias
 snap internal
 
-# Placed MOS: dev(NAME) = {x0 y0 wf l nf}, the origin at the centre of the contact strips' row.
-# Strip k of nf + 1 lies at x0 + (k - nf / 2) pitch; strips of even k are called 0, odd k 1.
+# dev(NAME) is {x0 y0 wf l nf}. The generator's origin lies 0.095 um above the diffusion's centre,
+# and strip k (0 to nf) sits at x0 + (k - nf / 2) (l + 0.38). Even strips have parity 0, odd ones 1.
 proc place_mos {name spec x_left y_bottom {orient 0}} {
     lassign $spec cell wf l nf
     set pitch [expr {$l + 0.38}]
@@ -130,7 +131,7 @@ proc strips {name parity} {
 }
 proc bottom {name} {lassign $::dev($name) x0 y0 wf; expr {$y0 - 0.095 - $wf / 2.0}}
 proc top {name} {lassign $::dev($name) x0 y0 wf; expr {$y0 - 0.095 + $wf / 2.0}}
-# Metal3 bus at height y over the strips of one parity (y relative to the diffusion's bottom)
+# Metal3 bus over the strips of one parity, dy above the diffusion's bottom
 proc bus {name parity dy} {
     set y [expr {[bottom $name] + $dy}]
     set xs [strips $name $parity]
@@ -138,7 +139,7 @@ proc bus {name parity dy} {
     h3 $y [lindex $xs 0] [lindex $xs end]
     return $y
 }
-# gate contact up to a Metal3 landing 0.45 um above the gate bar; returns {x y}
+# gate bar up to a Metal3 landing above it
 proc gate {name {rise 0}} {
     lassign $::dev($name) x
     set yg [expr {[top $name] + 0.22}]
@@ -148,7 +149,7 @@ proc gate {name {rise 0}} {
     vias {v1 v2} $x $yl
     return [list $x $yl]
 }
-# Metal3 landing on strip k at height dy over the diffusion's bottom (below it when negative)
+# Metal3 landing on strip k, dy above the diffusion's bottom (below it when negative)
 proc pin {name k dy} {
     lassign $::dev($name) x0 y0 wf l nf
     set x [expr {$x0 + ($k - $nf / 2.0) * ($l + 0.38)}]
@@ -160,7 +161,7 @@ proc pin {name k dy} {
     via v2 $x $y
     return [list $x $y]
 }
-# strips of one parity down to a tap line on Metal1 (sources on their body)
+# sources down to their tap on Metal1
 proc drop {name parity y_tap} {
     set wf [lindex $::dev($name) 2]
     foreach x [strips $name $parity] {
@@ -169,37 +170,45 @@ proc drop {name parity y_tap} {
         if {$wf < 1.0} {rect m2 [expr {$x - 0.1}] [expr {[bottom $name] - 0.5}] [expr {$x + 0.1}] [expr {[bottom $name] + $wf / 2.0}]}
     }
 }
-# tap line centred at y from x1 to x2: kind p (substrate) or n (well)
+# substrate (p) or well (n) tap line
 proc tap {kind x1 x2 y} {
     rect ${kind}sd $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
     rect ${kind}sc [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
     rect m1 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
 }
-# devices left to right from x with gap between diffusions; items are {name cell} pairs
+# devices left to right, gap between diffusions
 proc place_row {x y_bottom gap items} {
     foreach {name spec} $items {set x [expr {[place_mos $name $spec $x $y_bottom] + $gap}]}
     return [expr {$x - $gap}]
 }
+# a drain up its own riser 0.5 um beside the strip (side -1 to the left)
+proc riser {name k dy y {side 1}} {
+    lassign [pin $name $k $dy] xp yp
+    set x [expr {$xp + 0.5 * $side}]
+    wire $xp $yp $x $y
+    return $x
+}
+# pin heights on one finger: two apart, or the middle and just below a narrow finger
+proc mid {name} {expr {[lindex $::dev($name) 2] / 2.0}}
+proc lo {name} {set wf [lindex $::dev($name) 2]; expr {$wf >= 2.0 ? 0.25 * $wf + 0.2 : -0.35}}
+proc hi {name} {set wf [lindex $::dev($name) 2]; expr {$wf >= 2.0 ? 0.75 * $wf - 0.2 : $wf / 2.0}}
 proc lx {name k} {lassign $::dev($name) x0 y0 wf l nf; expr {$x0 + ($k - $nf / 2.0) * ($l + 0.38)}}
 
-# ---------------------------------------------------------------- floorplan (um)
-# Crail fills the lower left; the en_buf rail devices sit in a column at its right, Creplica above them.
-# Along the top: mirror and error amplifier (T row), then the HBTs, resistors and Cdet at the
-# top edge, which faces the core's collectors.
-set x_col 76.5
+# ---------------------------------------------------------------- floorplan
+# Crail fills the lower left, with the en_buf rail column and Creplica at its right. The mirror,
+# the error amplifier and the sinks form the T row above Crail, and the HBTs, resistors and Cdet
+# sit above it at the top edge, which faces the core's collectors.
+set half_rail [expr {$c_rail / 2.0 + 0.6}]
+set x_col [expr {2 * $half_rail + 2.3}]
 set y_tap_s1 0.6
 set y_tap_s2 16.0
-set y_tap_t 75.8
-set y_e 99.0
-set y_tap_q 94.3
+set y_tap_t [expr {2 * $half_rail + 1.6}]
+set y_e [expr {$y_tap_t + 23.2}]
+set y_tap_q [expr {$y_tap_t + 18.5}]
 foreach {name tap} {s1 y_tap_s1 s2 y_tap_s2 t y_tap_t} {set y_$name [expr {[set $tap] + 0.82}]}
-# T row channel tracks above the gates (Metal3)
-set track {}
-for {set i 0} {$i < 7} {incr i} {lappend track [expr {88.6 + 0.6 * $i}]}
-proc track {i} {lindex $::track $i}
 
 # ---------------------------------------------------------------- T row
-# mirror: halves of Mref and Mmirror in A B B A, their cascode halves the same
+# mirror halves in A B B A, cascodes the same
 proc halves {name} {mos_cell $name [expr {[lindex $::size($name) 2] / 2}]}
 set rt [halves Mref_top]; set mt [halves Mmirror_top]
 set rb [halves Mref_bottom]; set mb [halves Mmirror_bottom]
@@ -208,7 +217,7 @@ set x [place_row 1.0 $y_t 0.8 [list Mref_top_a $rt Mmirror_top_a $mt Mmirror_top
 tap p 0.5 [expr {$x + 0.5}] $y_tap_t
 set x_g2_end $x
 
-# pMOS on vdd: the pgate mirror outputs beside their diode, then the error amplifier's input pair
+# pgate mirror outputs beside their diode, then the amplifier pair in A B B A
 set da [halves Mamp_det]; set ra [halves Mamp_rep]
 set x_g1 [expr {$x + 2.0}]
 set x [place_row $x_g1 $y_t 0.8 [list Mpgate_diode [mos_cell Mpgate_diode] Mvbn_source [mos_cell Mvbn_source] \
@@ -219,7 +228,7 @@ set x_g3_end $x
 rect nwell [expr {$x_g1 - 0.9}] [expr {$y_tap_t - 0.6}] [expr {$x + 1.6}] [expr {$y_t + 11.0}]
 tap n [expr {$x_g1 - 0.5}] [expr {$x + 1.3}] $y_tap_t
 
-# nMOS on vss: the sinks from vbn together, the load pair, the hold switch and the start clamp
+# vbn sinks, load pair, hold switch and start clamp
 set x_g4 [expr {$x + 3.0}]
 set items {}
 foreach name {Mreplica_tail Mvbn_diode Mdet_sink Mset_sink Mrep_sink Mload_diode Mload_out Mhold
@@ -233,12 +242,12 @@ foreach name {Mref_bottom_a Mmirror_bottom_a Mmirror_bottom_b Mref_bottom_b} {dr
 foreach name {Mpgate_diode Mvbn_source Mreplica_source Mamp_tail Mkeeper Mstart_source Mstart_switch
     Mreplica_tail Mvbn_diode Mdet_sink Mset_sink Mrep_sink Mload_diode Mload_out Mhold Mstart_lower} {drop $name 0 $y_tap_t}
 
-# iref: every mirror gate, and the reference drains (A B B A buses at fixed heights)
+# iref on every mirror gate and the reference drains
 foreach name {Mref_top_a Mmirror_top_a Mmirror_top_b Mref_top_b Mref_bottom_a Mmirror_bottom_a Mmirror_bottom_b Mref_bottom_b} {
     lassign [gate $name] x_gate y_iref_gate
 }
 h3 $y_iref_gate 0.3 $x_gate
-# (drains on the inner strips, sources on the outer ones)
+# drains on the inner strips
 foreach {name parity dy} {Mref_top_a 1 8.5 Mref_top_b 1 8.5 Mmirror_top_a 1 7.0 Mmirror_top_b 1 7.0
     Mref_top_a 0 3.0 Mref_top_b 0 3.0 Mref_bottom_a 0 3.0 Mref_bottom_b 0 3.0
     Mmirror_top_a 0 1.5 Mmirror_top_b 0 1.5 Mmirror_bottom_a 0 1.5 Mmirror_bottom_b 0 1.5} {bus $name $parity $dy}
@@ -248,7 +257,7 @@ h3 [expr {$y_t + 1.5}] [lx Mmirror_top_a 0] [lx Mmirror_bottom_b 0]
 lassign $dev(Mref_top_a) x0
 wire $x0 $y_iref_gate $x0 [expr {$y_t + 8.5}]
 
-# pgate: a line at the mirror drains' height across the pMOS
+# pgate line across the pMOS
 set y_pgate [expr {$y_t + 7.0}]
 h3 $y_pgate [lx Mmirror_top_a 1] [lindex $dev(Mstart_source) 0]
 set x_pgate_down [expr {$x_g1 - 1.0}]
@@ -261,11 +270,11 @@ foreach name {Mpgate_diode Mvbn_source Mreplica_source Mamp_tail Mstart_source} 
 lassign [pin Mkeeper 1 -0.45] xp yp
 wire $xp $yp $xp $y_pgate
 
-# channel tracks above the T row
-foreach {i net} {0 vbn 1 replica 2 amp_s 3 vtail 4 load 5 start_gate 6 rep 7 start_drain 8 en_n 9 det} {set t($net) [expr {88.6 + 0.6 * $i}]}
+# channel above the T row
+foreach {i net} {0 vbn 1 replica 2 amp_s 3 vtail 4 load 5 start_gate 6 rep 7 start_drain 8 en_n 9 det} {set t($net) [expr {$y_tap_t + 12.8 + 0.6 * $i}]}
 set t(det_s) $t(amp_s)
 
-# vbn: the source's drain, the keeper's gate and the sinks' gates
+# vbn
 bus Mvbn_source 1 3.5
 set x_vbn [lx Mvbn_source 1]
 wire $x_vbn [expr {$y_t + 3.5}] $x_vbn $t(vbn)
@@ -274,33 +283,27 @@ foreach name {Mkeeper Mreplica_tail Mvbn_diode Mdet_sink Mset_sink Mrep_sink} {
     wire $xg $yg $xg $t(vbn)
     set x_vbn_end $xg
 }
-# a drain up its own riser 0.5 um beside the strip (side -1 to the left)
-proc riser {name k dy y {side 1}} {
-    lassign [pin $name $k $dy] xp yp
-    set x [expr {$xp + 0.5 * $side}]
-    wire $xp $yp $x $y
-    return $x
-}
-riser Mvbn_diode 1 [expr {[lindex $dev(Mvbn_diode) 2] / 2.0}] $t(vbn)
+riser Mvbn_diode 1 [mid Mvbn_diode] $t(vbn)
 h3 $t(vbn) $x_vbn $x_vbn_end
 
-# replica and amp_s from their sources' drains up to the channel
+# replica and amp_s sources
 bus Mreplica_source 1 3.5
 set x_replica [lx Mreplica_source 1]
 wire $x_replica [expr {$y_t + 3.5}] $x_replica $t(replica)
 bus Mamp_tail 1 5.0
 set x_amp_s [lx Mamp_tail 1]
 
-# start source's drain
+# start source
 set x_sg [riser Mstart_source 1 -0.45 $t(start_gate)]
 
-# error amplifier: buses of the A B B A pair, gate lines for det_s and (0.6 um higher) rep
-foreach {name k dy} {Mamp_det_a 0 2.0 Mamp_det_b 0 2.0 Mamp_rep_a 0 3.5 Mamp_rep_b 0 3.5
-    Mamp_det_a 1 5.0 Mamp_det_b 1 5.0 Mamp_rep_a 1 6.5 Mamp_rep_b 1 6.5} {bus $name $k $dy}
-h3 [expr {$y_t + 2.0}] [lx Mamp_det_a 0] [lx Mamp_det_b 0]
-h3 [expr {$y_t + 3.5}] [lx Mamp_rep_a 0] [lx Mamp_rep_b 0]
-h3 [expr {$y_t + 5.0}] [lx Mamp_det_a 1] [lx Mamp_det_b 1]
-h3 [expr {$y_t + 6.5}] [lx Mamp_rep_a 1] [lx Mamp_rep_b 1]
+# amplifier pair, with the rep gate line 0.6 um above the det_s one
+set wf [lindex $dev(Mamp_det_a) 2]
+foreach {net k a b fraction} {s_det 0 det det 0.2 s_rep 0 rep rep 0.35 vtail 1 det det 0.5 load 1 rep rep 0.65} {
+    set level($net) [expr {$fraction * $wf}]
+    bus Mamp_${a}_a $k $level($net)
+    bus Mamp_${b}_b $k $level($net)
+    h3 [expr {$y_t + $level($net)}] [lx Mamp_${a}_a $k] [lx Mamp_${b}_b $k]
+}
 lassign [gate Mamp_det_a] x1 y_det_gate
 lassign [gate Mamp_det_b] x_det_s
 h3 $y_det_gate $x1 $x_det_s
@@ -309,65 +312,65 @@ lassign [gate Mamp_rep_b 0.6] x_rep
 h3 $y_rep_gate $x1 $x_rep
 set x_s_det [lx Mamp_det_a 0]
 set x_s_rep [lx Mamp_rep_a 0]
-wire [lx Mamp_det_a 1] [expr {$y_t + 5.0}] [lx Mamp_det_a 1] $t(vtail)
-wire [lx Mamp_rep_a 1] [expr {$y_t + 6.5}] [lx Mamp_rep_a 1] $t(load)
+wire [lx Mamp_det_a 1] [expr {$y_t + $level(vtail)}] [lx Mamp_det_a 1] $t(vtail)
+wire [lx Mamp_rep_a 1] [expr {$y_t + $level(load)}] [lx Mamp_rep_a 1] $t(load)
 wire $x_det_s $y_det_gate $x_det_s $t(det_s)
 wire $x_rep $y_rep_gate $x_rep $t(rep)
 set x_vtail [lx Mamp_det_a 1]
 set x_load [lx Mamp_rep_a 1]
 
-# start switch: drain to start_drain, gate en_n
-set x_sd [riser Mstart_switch 1 2.0 $t(start_drain)]
+# start switch
+set x_sd [riser Mstart_switch 1 [mid Mstart_switch] $t(start_drain)]
 lassign [gate Mstart_switch] x_en_n_a yg
 wire $x_en_n_a $yg $x_en_n_a $t(en_n)
 
-# sinks' drains
-set x_det [riser Mdet_sink 1 [expr {[lindex $dev(Mdet_sink) 2] / 2.0}] $t(det)]
-set x_set [riser Mset_sink 1 [expr {[lindex $dev(Mset_sink) 2] / 2.0}] $t(det_s)]
-set x_rep_sink [riser Mrep_sink 1 [expr {[lindex $dev(Mrep_sink) 2] / 2.0}] $t(rep)]
+# sink drains
+set x_det [riser Mdet_sink 1 [mid Mdet_sink] $t(det)]
+set x_set [riser Mset_sink 1 [mid Mset_sink] $t(det_s)]
+set x_rep_sink [riser Mrep_sink 1 [mid Mrep_sink] $t(rep)]
 h3 $t(det_s) $x_det_s $x_set
 h3 $t(rep) $x_rep $x_rep_sink
-set x_replica_tail [riser Mreplica_tail 1 [expr {[lindex $dev(Mreplica_tail) 2] / 2.0}] $y_e]
+set x_replica_tail [riser Mreplica_tail 1 [mid Mreplica_tail] $y_e]
 
-# load pair: gates joined, the diode's drain on them, the amplifier's load drain from above
+# load pair
 lassign [gate Mload_diode] x1 y_load
 lassign [gate Mload_out] x2
 h3 $y_load $x1 $x2
-lassign [pin Mload_diode 1 1.0] xp yp
+lassign [pin Mload_diode 1 [mid Mload_diode]] xp yp
 wire $xp $yp $xp $y_load
 set x_load_down [expr {($x1 + $x2) / 2.0}]
 wire $x_load $t(load) $x_load_down $y_load
 
-# vtail: the amplifier's drain, the load, the hold switch and the follower's source
-set x_vt1 [riser Mload_out 1 1.5 $t(vtail)]
-set x_vt2 [riser Mhold 1 1.5 $t(vtail)]
-set x_vt3 [riser Mstart_follower 0 1.5 $t(vtail) -1]
+# vtail
+set x_vt1 [riser Mload_out 1 [mid Mload_out] $t(vtail)]
+set x_vt2 [riser Mhold 1 [mid Mhold] $t(vtail)]
+set x_vt3 [riser Mstart_follower 0 [lo Mstart_follower] $t(vtail) -1]
 h3 $t(vtail) $x_vtail $x_vt3
 lassign [gate Mhold] x_en_n_b yg
 wire $x_en_n_b $yg $x_en_n_b $t(en_n)
 
-# start clamp: follower drain, the upper diode's drain and gate on start_gate, lower diode on start_mid
-set x_sd2 [riser Mstart_follower 1 2.5 $t(start_drain)]
+# start clamp
+set x_sd2 [riser Mstart_follower 1 [hi Mstart_follower] $t(start_drain)]
 h3 $t(start_drain) $x_sd $x_sd2
 lassign [gate Mstart_follower] xg yg
 wire $xg $yg $xg $t(start_gate)
-set x_sg2 [riser Mstart_upper 0 2.5 $t(start_gate) -1]
+set x_sg2 [riser Mstart_upper 0 [hi Mstart_upper] $t(start_gate) -1]
 lassign [gate Mstart_upper] xg yg
 wire $xg $yg $xg $t(start_gate)
 h3 $t(start_gate) $x_sg $xg
-lassign [pin Mstart_upper 1 1.5] x1 y_mid
-lassign [pin Mstart_lower 1 1.5] x2
+lassign [pin Mstart_upper 1 [lo Mstart_upper]] x1 y_mid
+lassign [pin Mstart_lower 1 [expr {$y_mid - [bottom Mstart_lower]}]] x2
 h3 $y_mid $x1 $x2
 lassign [gate Mstart_lower] xg yg
 wire $xg $yg $xg $y_mid
 
-# precharge: drain and gate on vdd, source on replica
-set x_pre_replica [riser Mprecharge 0 1.0 $t(replica) -1]
-set x_pre_vdd [riser Mprecharge 1 3.0 [expr {$y_e - 2.4}]]
+# precharge
+set x_pre_replica [riser Mprecharge 0 [lo Mprecharge] $t(replica) -1]
+set x_pre_vdd [riser Mprecharge 1 [hi Mprecharge] [expr {$y_e - 2.4}]]
 lassign [gate Mprecharge] x_pre_gate yg
 wire $x_pre_gate $yg $x_pre_gate [expr {$y_e - 2.4}]
 
-# ---------------------------------------------------------------- top edge: HBTs, resistors, Cdet
+# ---------------------------------------------------------------- top edge
 # npn13G2 from the kit's PCell, because Magic's own npn gives GDS that the DRC deck refuses
 set pcell $out/npn13G2_x1
 set script [open $pcell.py w]
@@ -389,8 +392,8 @@ gds readonly true
 gds read $pcell.gds
 load warpi_bias
 
-# Turned over, so the base faces the top edge. Each terminal is brought to a Metal3 landing:
-# the base 1.7 um above the emitter, the collector 1.7 um below, the emitter at its centre.
+# Turned over, so the base faces the top edge. The base lands on Metal3 1.7 um above the emitter,
+# the collector 1.7 um below it.
 proc hbt {name x} {
     global y_e
     box 0 0 0 0
@@ -407,28 +410,29 @@ set y_c [expr {$y_e - 1.7}]
 set y_b [expr {$y_e + 1.7}]
 set y_vdd_q [expr {$y_e - 2.4}]
 set y_top [expr {$y_e + 3.9}]
+set y_r [expr {$y_tap_q + 1.5}]
 
 set x_q [expr {$x_replica_tail + 0.6}]
 hbt Qreplica $x_q
-# replica: base and collector, down to its track
+# replica diode down to its track
 wire $x_q $y_b $x_q $t(replica)
 via v3 $x_q $y_c
 set x_replica_q $x_q
 
-# resistors, generated with no guard and no bar, placed by their centres
-proc resistor {name w l x y} {
+# rppd placed by its lower terminal; returns the terminals' heights
+proc resistor {name w l x y_low} {
+    set y [expr {$y_low + $l / 2.0 + 0.28}]
     set cell [generate rppd w $w l $l m 1 nx 1 guard 0 bar 0 snake 0 full_metal 1 vias 1 dummy 0]
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
-    # terminal landings: {x y_top} {x y_bottom}
     set head [expr {$l / 2.0 + 0.28}]
     foreach y_end [list [expr {$y + $head}] [expr {$y - $head}]] {via v2 $x $y_end}
     return [list [expr {$y + $head}] [expr {$y - $head}]]
 }
 lassign $r_vbb w l
 set x_vbb [expr {$x_q + 5.1}]
-lassign [resistor Rvbb $w $l $x_vbb [expr {$y_e + 0.3}]] y_vbb y_rv
+lassign [resistor Rvbb $w $l $x_vbb [expr {$y_e - 1.0}]] y_vbb y_rv
 wire $x_vbb $y_rv $x_vbb $t(replica)
 v4 $x_vbb $y_vbb $y_top
 via v3 $x_vbb $y_vbb
@@ -441,26 +445,24 @@ foreach name {Qdet_p Qdet_n} {
     set x_$name $x_q
 }
 set x_qrep [expr {$x_Qdet_p - 7.5}]
-# collectors (and Qrep's base) on a vdd line under the collector landings
+# collectors and Qrep's base on vdd
 foreach x [list $x_qrep $x_Qdet_p $x_Qdet_n] {
     h3 $y_c $x [expr {$x + 0.6}]
     wire [expr {$x + 0.6}] $y_c [expr {$x + 0.6}] $y_vdd_q
 }
 wire $x_qrep $y_b $x_qrep $y_c
-# rep: the emitter down to its track
+# rep and det emitters
 wire [expr {$x_qrep - 0.6}] $y_e [expr {$x_qrep - 0.6}] $t(rep)
 h3 $t(rep) $x_rep_sink [expr {$x_qrep - 0.6}]
-# det: both emitters on one line, down to the detector sink's track
 h3 $y_e $x_Qdet_p $x_Qdet_n
 wire [expr {$x_Qdet_p - 0.6}] $y_e [expr {$x_Qdet_p - 0.6}] $t(det)
-# c_p and c_n: the bases up to the top edge
+# bases up to the top edge
 foreach {name port} {Qdet_p c_p Qdet_n c_n} {
     set x [set x_$name]
     via v3 $x $y_b
     v4 $x $y_b $y_top
 }
 
-# Cdet beside the detector, its top plate on det through a TopVia1 over the Qdet_n edge
 proc mim {name side x y} {
     set cell [generate cap_cmim w $side l $side wmax 75 lmax 75]
     box 0 0 0 0
@@ -474,6 +476,7 @@ proc top_plate {x_plate y_plate x y} {
     rect v5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     via v4 $x $y
 }
+# Cdet's top plate lands over the edge of Qdet_n
 set x_cdet [expr {$x_Qdet_n + 3.35 + 0.8 + $c_det / 2.0 + 0.6}]
 mim Cdet $c_det $x_cdet $y_e
 set x_island [expr {$x_cdet - $c_det / 2.0 - 1.2 - 0.5}]
@@ -481,27 +484,27 @@ top_plate $x_cdet $y_e $x_island $y_e
 via v3 $x_island $y_e
 h3 $y_e $x_Qdet_n $x_island
 
-# Rset from det (top) to det_s (bottom), left of Qreplica; the degeneration pair over the amplifier's pair
+# Rset over the det_s gate line, the degeneration pair over the amplifier pair
 lassign $r_set w l
 set x_rset $x_det_s
-lassign [resistor Rset $w $l $x_rset $y_e] y_rs_top y_rs_bottom
+lassign [resistor Rset $w $l $x_rset $y_r] y_rs_top y_rs_bottom
 wire $x_rset $y_rs_bottom $x_rset $t(det_s)
 wire $x_rset $y_rs_top [expr {$x_rset + 0.7}] $t(det)
 h3 $t(det) [expr {$x_rset + 0.7}] [expr {$x_Qdet_p - 0.6}]
 lassign $r_deg w l
 foreach {name x} [list Rdeg_det $x_s_det Rdeg_rep $x_s_rep] {
-    lassign [resistor $name $w $l $x [expr {$y_e - 0.5}]] y_rd_top y_rd_bottom
-    wire $x $y_rd_bottom $x [expr {$y_t + ($name eq "Rdeg_det" ? 2.0 : 3.5)}]
+    lassign [resistor $name $w $l $x $y_r] y_rd_top y_rd_bottom
+    wire $x $y_rd_bottom $x [expr {$y_t + ($name eq "Rdeg_det" ? $level(s_det) : $level(s_rep))}]
 }
-# amp_s: the tail's drain straight up to the resistors' top ends
+# amp_s straight up to the pair's upper ends
 wire $x_amp_s [expr {$y_t + 5.0}] $x_amp_s $y_rd_top $x_s_rep
 
 # ---------------------------------------------------------------- en_buf rail column
+# rail source and inverters on vdd, Mpass_p in a well of its own on rail
 set x [place_row [expr {$x_col + 0.5}] $y_s1 1.2 [list Mrail_source [mos_cell Mrail_source] \
     Minv1_p [mos_cell Minv1_p] Minv2_p [mos_cell Minv2_p]]]
 rect nwell [expr {$x_col - 0.9}] [expr {$y_tap_s1 - 0.6}] [expr {$x + 0.9}] [expr {$y_s1 + 11.0}]
 tap n [expr {$x_col - 0.6}] [expr {$x + 0.5}] $y_tap_s1
-# Mpass_p in a well of its own on rail
 set x_rail_well [expr {$x + 1.9}]
 set x [place_row [expr {$x_rail_well + 0.9}] $y_s1 1.2 [list Mpass_p [mos_cell Mpass_p]]]
 rect nwell $x_rail_well [expr {$y_tap_s1 - 0.6}] [expr {$x + 0.9}] [expr {$y_s1 + 11.0}]
@@ -509,7 +512,7 @@ tap n [expr {$x_rail_well + 0.3}] [expr {$x + 0.5}] $y_tap_s1
 set x_col_end [expr {$x + 0.9}]
 foreach {name parity} {Mrail_source 0 Minv1_p 0 Minv2_p 0 Mpass_p 0} {drop $name $parity $y_tap_s1}
 
-# nMOS: the rail diode under the rail source, inverters under theirs, the pass gate and pulldown under Mpass_p
+# nMOS under their pMOS
 place_mos Mrail_diode [mos_cell Mrail_diode] [expr {$x_col + 0.5}] $y_s2
 place_mos Minv1_n [mos_cell Minv1_n] [expr {[lindex $dev(Minv1_p) 0] - 0.6}] $y_s2
 place_mos Minv2_n [mos_cell Minv2_n] [expr {[lindex $dev(Minv1_p) 0] - 3.1}] $y_s2
@@ -517,10 +520,10 @@ set x [place_row [expr {$x_rail_well + 0.9}] $y_s2 1.6 [list Mpass_n [mos_cell M
 tap p [expr {$x_col + 0.3}] [expr {$x + 1.5}] $y_tap_s2
 foreach {name parity} {Mrail_diode 0 Minv1_n 0 Minv2_n 0 Mpulldown 0} {drop $name $parity $y_tap_s2}
 
-# channel between the two rows
+# channel between the rows
 foreach {i net} {0 en_n 1 rail 2 en_d 3 en} {set s($net) [expr {12.8 + 0.6 * $i}]}
 
-# rail: source drains, the diode, the pass gates' sources and Mpass_p's well
+# rail
 bus Mrail_source 1 5.0
 wire [lx Mrail_source 1] [expr {$y_s1 + 5.0}] [lx Mrail_source 1] $s(rail)
 bus Mrail_diode 1 5.0
@@ -535,16 +538,16 @@ v4 $x_rw $y_tap_s1 $s(rail)
 via v3 $x_rw $s(rail)
 h3 $s(rail) [lx Mrail_source 1] [lx Mpass_n 0]
 
-# en_buf: pass gate drains and the pulldown, on one riser right of the pulldown
+# en_buf
 bus Mpass_p 1 7.0
 bus Mpass_n 1 7.0
-set x_en_buf [riser Mpulldown 1 2.0 [expr {$y_s2 + 7.0}]]
+set x_en_buf [riser Mpulldown 1 [mid Mpulldown] [expr {$y_s2 + 7.0}]]
 h3 [expr {$y_s2 + 7.0}] [lx Mpass_n 1] $x_en_buf
 wire $x_en_buf [expr {$y_s2 + 7.0}] $x_en_buf [expr {$y_s1 + 7.0}]
 h3 [expr {$y_s1 + 7.0}] [lx Mpass_p 1] [expr {$x_col_end + 0.5}]
 set y_en_buf [expr {$y_s1 + 7.0}]
 
-# en_n: first inverter's drains; second inverter's, pass gate's, pulldown's gates
+# en_n
 set x1 [riser Minv1_p 1 5.0 $s(en_n)]
 bus Minv1_n 1 4.0
 set x_en_n_s [expr {[lx Minv1_n 1] - 0.6}]
@@ -561,36 +564,35 @@ set x_en_n_up [expr {$x_col_end + 1.5}]
 wire $x_en_n_up $s(en_n) $x_en_n_up $t(en_n)
 h3 $t(en_n) $x_en_n_a $x_en_n_up
 
-# en_d: second inverter's drains, the nMOS pass gate's gate
+# en_d
 bus Minv2_p 1 5.0
 wire [lx Minv2_p 1] [expr {$y_s1 + 5.0}] [expr {[lx Minv2_p 2] + 0.5}] $s(en_d)
-set x1 [riser Minv2_n 1 1.0 $s(en_d)]
+set x1 [riser Minv2_n 1 [mid Minv2_n] $s(en_d)]
 lassign [gate Mpass_n] xg yg
 wire $xg $yg $xg $s(en_d)
 h3 $s(en_d) $x1 $xg
 
-# en: first inverter's gates, out to the right edge
+# en
 lassign [gate Minv1_p] x1 yg
 wire $x1 $yg $x1 $s(en)
 lassign [gate Minv1_n] x2 yg
 wire $x2 $yg $x2 $s(en)
 h3 $s(en) [expr {min($x1, $x2)}] [expr {$x_col_end + 0.5}]
 
-# pgate down to the rail source: under Crail from the gap between the mirror and the pMOS
+# pgate to the rail source, under Crail from the gap between the mirror and the pMOS
 set y_pgate_run 30.0
 lassign [gate Mrail_source] xg yg
 wire $x_pgate_down $y_pgate $x_pgate_down $y_pgate_run $xg
 wire $xg $y_pgate_run $xg $yg
 
 # ---------------------------------------------------------------- capacitors
-set half_rail [expr {$c_rail / 2.0 + 0.6}]
 mim Crail $c_rail $half_rail $half_rail
 set half_rep [expr {$c_replica / 2.0 + 0.6}]
 set x_crep [expr {$x_col + 0.5 + $half_rep}]
 set y_crep [expr {$y_tap_t - 1.6 - $half_rep}]
 mim Creplica $c_replica $x_crep $y_crep
 
-# Crail's top plate (rail) over the rail source, down through TopVia1 onto its drain bus
+# Crail's top plate over the rail source and down onto its drain bus
 set y_rail [expr {$y_s1 + 5.0}]
 set xs [strips Mrail_source 1]
 rect m6 [expr {$half_rail - 2.0}] [expr {$y_rail - 0.82}] [expr {[lindex $xs end] + 0.82}] [expr {$y_rail + 0.82}]
@@ -600,7 +602,7 @@ foreach k {2 5 8} {
     rect v5 [expr {$x - 0.31}] [expr {$y_rail - 0.31}] [expr {$x + 0.31}] [expr {$y_rail + 0.31}]
     vias {v4 v3} $x $y_rail
 }
-# Creplica's top plate (replica) out to its right, up to the replica track
+# Creplica's top plate up to the replica track
 set x_rep_island [expr {$x_crep + $half_rep + 1.2}]
 top_plate $x_crep $y_crep $x_rep_island $y_crep
 pad m3 $x_rep_island $y_crep
@@ -608,19 +610,19 @@ wire $x_rep_island $y_crep $x_rep_island $t(replica)
 h3 $t(replica) $x_replica $x_rep_island
 
 # ---------------------------------------------------------------- supplies
-# vss: the bottom plates (Metal5) join in a band over the T row's taps and a strap over the column's tap
+# vss: the bottom plates' Metal5 over the taps
 rect m5 0 [expr {$y_tap_t - 1.8}] [expr {$x_crep + $half_rep}] [expr {$y_tap_t + 0.3}]
 rect m5 [expr {$half_rail}] [expr {$y_tap_s2 - 0.5}] [expr {$x_col_end}] [expr {$y_tap_s2 + 0.5}]
 proc vss_stack {x y} {vias {v1 v2 v3 v4} $x $y}
-foreach name {Mref_bottom_a Mref_bottom_b Mdet_sink Mload_diode Mstart_lower} {vss_stack [lx $name 1] $y_tap_t}
+foreach x [list [lx Mref_bottom_a 1] [lx Mref_bottom_b 1] [expr {$x_g4 - 0.2}] [lx Mload_diode 0] [lx Mhold 0]] {vss_stack $x $y_tap_t}
 foreach x [list [expr {$x_col + 0.5}] [expr {[lx Mrail_diode 2] + 1.5}] [expr {$x_en_buf + 0.8}]] {vss_stack $x $y_tap_s2}
-# the HBTs' and resistors' tap, joined to the T row's tap at the right of the sinks; Cdet's plate on it
+# HBT and resistor tap, joined to the T row's tap right of the sinks
 set x_join [expr {$x_g4_end + 0.8}]
 tap p [expr {$x_s_det - 1.5}] [expr {$x_cdet + 2.0}] $y_tap_q
 rect m1 [expr {$x_join - 0.3}] $y_tap_t [expr {$x_join + 0.3}] $y_tap_q
 vias {v1 v2 v3 v4} $x_cdet $y_tap_q
 
-# vdd: the T row's well tap, up to the HBT collectors and down the column's edge to the rail source's tap
+# vdd: the T row's well tap up to the collectors and down to the column's well tap
 set x_vdd_t [expr {$x_g3_end + 1.0}]
 set x_vdd_s [expr {$x_col - 0.3}]
 set y_vdd_run [expr {$y_tap_t - 0.9}]
