@@ -18,7 +18,7 @@ C {iopin.sym} -200 -170 0 0 {name=p10 lab=vss}
 T {Reference and mirrors} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Mref_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+as=21.2p ad=15.2p ps=124.2u pd=83.04u}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=pin_mid}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
 T {Pin diode, upper half: wide, so the lower half keeps its drain near the pin voltage} 70 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mref_bottom l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=pin_mid}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
 T {Pin diode, lower half: 5 uA/um, the pin sits near 0.4 V and settles fast on the 2 pF line} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mmirror_top l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+as=21.2p ad=15.2p ps=124.2u pd=83.04u}
 C {lab_pin.sym} 20 -210 0 1 {name=l9 lab=pgate}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 20 -150 0 1 {name=l11 lab=mirror_mid}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l12 lab=vss}
 T {Copy of the pin diode's upper half} 70 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=Mmirror_bottom l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=mirror_mid}
 C {lab_pin.sym} -20 -80 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=vss}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 -80 0 1 {name=l16 lab=vss}
 T {Copy of the pin diode: 100 uA into the pMOS diode, which drives every pMOS source of the block} 70 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpgate_diode l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {lab_pin.sym} 20 10 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 40 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=pgate}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 820 -300 0 1 {name=l32 lab=vss}
 T {The 50 uA/um reference diode of the macro} 870 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=Mrail_source l=0.3u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41.2p ad=38p ps=436u pd=415.2u}
+as=41p ad=38p ps=228.2u pd=207.6u}
 C {lab_pin.sym} 820 -210 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 -180 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 820 -150 0 1 {name=l35 lab=rail}
@@ -197,28 +197,6 @@ C {lab_pin.sym} 2380 240 0 0 {name=l88 lab=en_n}
 C {lab_pin.sym} 2420 270 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2420 240 0 1 {name=l90 lab=vss}
 T {Holds en_buf at 0 V; small, so it lets go quickly} 2470 220 0 0 0.2 0.2 {}
-T {Estimated wire loads, replaced by extraction once drawn} 3200 -520 0 0 0.2 0.2 {}
-C {capa.sym} 3200 -440 0 0 {name=Cw_iref value=5f m=1}
-C {lab_pin.sym} 3200 -470 0 0 {name=l91 lab=iref}
-C {lab_pin.sym} 3200 -410 0 0 {name=l92 lab=vss}
-C {capa.sym} 3300 -440 0 0 {name=Cw_pgate value=5f m=1}
-C {lab_pin.sym} 3300 -470 0 0 {name=l93 lab=pgate}
-C {lab_pin.sym} 3300 -410 0 0 {name=l94 lab=vss}
-C {capa.sym} 3400 -440 0 0 {name=Cw_vbn value=3f m=1}
-C {lab_pin.sym} 3400 -470 0 0 {name=l95 lab=vbn}
-C {lab_pin.sym} 3400 -410 0 0 {name=l96 lab=vss}
-C {capa.sym} 3500 -440 0 0 {name=Cw_rail value=5f m=1}
-C {lab_pin.sym} 3500 -470 0 0 {name=l97 lab=rail}
-C {lab_pin.sym} 3500 -410 0 0 {name=l98 lab=vss}
-C {capa.sym} 3600 -440 0 0 {name=Cw_replica value=3f m=1}
-C {lab_pin.sym} 3600 -470 0 0 {name=l99 lab=replica}
-C {lab_pin.sym} 3600 -410 0 0 {name=l100 lab=vss}
-C {capa.sym} 3700 -440 0 0 {name=Cw_en_n value=10f m=1}
-C {lab_pin.sym} 3700 -470 0 0 {name=l101 lab=en_n}
-C {lab_pin.sym} 3700 -410 0 0 {name=l102 lab=vss}
-C {capa.sym} 3800 -440 0 0 {name=Cw_en_d value=5f m=1}
-C {lab_pin.sym} 3800 -470 0 0 {name=l103 lab=en_d}
-C {lab_pin.sym} 3800 -410 0 0 {name=l104 lab=vss}
 T {Amplitude loop} 4000 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4000 -400 0 0 {name=Qdet_p model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 4020 -430 0 1 {name=l1001 lab=vdd}
@@ -286,7 +264,7 @@ C {lab_pin.sym} 4800 50 0 0 {name=l1035 lab=amp_s}
 C {lab_pin.sym} 4800 110 0 0 {name=l1036 lab=s_rep}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -400 0 0 {name=Mamp_det l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 5620 -430 0 1 {name=l1037 lab=s_det}
 C {lab_pin.sym} 5580 -400 0 0 {name=l1038 lab=det_s}
 C {lab_pin.sym} 5620 -370 0 1 {name=l1039 lab=vtail}
@@ -294,7 +272,7 @@ C {lab_pin.sym} 5620 -400 0 1 {name=l1040 lab=vdd}
 T {Pair: a low detected amplitude pulls vtail up} 5670 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -280 0 0 {name=Mamp_rep l=0.3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=6.8p ad=6.8p ps=41.36u pd=41.36u}
 C {lab_pin.sym} 5620 -310 0 1 {name=l1041 lab=s_rep}
 C {lab_pin.sym} 5580 -280 0 0 {name=l1042 lab=rep}
 C {lab_pin.sym} 5620 -250 0 1 {name=l1043 lab=load}
@@ -363,22 +341,3 @@ C {lab_pin.sym} 6380 80 0 0 {name=l1074 lab=start_gate}
 C {lab_pin.sym} 6420 110 0 1 {name=l1075 lab=vtail}
 C {lab_pin.sym} 6420 80 0 1 {name=l1076 lab=vss}
 T {At enable it lifts vtail to start_mid at once and lets go above it; the error amplifier takes vtail from there} 6470 60 0 0 0.2 0.2 {}
-T {Estimated wire loads of the loop} 3200 500 0 0 0.2 0.2 {}
-C {capa.sym} 3200 560 0 0 {name=Cw_det value=3f m=1}
-C {lab_pin.sym} 3200 530 0 0 {name=l1077 lab=det}
-C {lab_pin.sym} 3200 590 0 0 {name=l1078 lab=vss}
-C {capa.sym} 3300 560 0 0 {name=Cw_det_s value=2f m=1}
-C {lab_pin.sym} 3300 530 0 0 {name=l1079 lab=det_s}
-C {lab_pin.sym} 3300 590 0 0 {name=l1080 lab=vss}
-C {capa.sym} 3400 560 0 0 {name=Cw_rep value=2f m=1}
-C {lab_pin.sym} 3400 530 0 0 {name=l1081 lab=rep}
-C {lab_pin.sym} 3400 590 0 0 {name=l1082 lab=vss}
-C {capa.sym} 3500 560 0 0 {name=Cw_vtail value=10f m=1}
-C {lab_pin.sym} 3500 530 0 0 {name=l1083 lab=vtail}
-C {lab_pin.sym} 3500 590 0 0 {name=l1084 lab=vss}
-C {capa.sym} 3600 560 0 0 {name=Cw_load value=2f m=1}
-C {lab_pin.sym} 3600 530 0 0 {name=l1085 lab=load}
-C {lab_pin.sym} 3600 590 0 0 {name=l1086 lab=vss}
-C {capa.sym} 3700 560 0 0 {name=Cw_amp_s value=3f m=1}
-C {lab_pin.sym} 3700 530 0 0 {name=l1087 lab=amp_s}
-C {lab_pin.sym} 3700 590 0 0 {name=l1088 lab=vss}
