@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench layout crossings clean
+.PHONY: all build test check sim trim bench layout crossings amplitude clean
 
 all: build
 
@@ -52,6 +52,20 @@ build/crossings/%.log: build layout
 	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
 	signoff sim crossings/warpi_crossings.toml $$bench --corner $$corner --out build/crossings/$* >$@ 2>&1; \
 	grep -q "^$$bench $$corner" $@ || { tail -n 5 $@; echo "no figures from $$bench at $$corner"; exit 1; }
+
+# the lo bench's core figures at five codes and three corners, outside CI: make -j4 amplitude
+AMPLITUDE_CORNERS := tt_27C_1v20 ss_0C_1v14 ff_85C_1v26
+AMPLITUDE_CODES := 0 8 16 24 31
+AMPLITUDE_RUNS := $(foreach corner,$(AMPLITUDE_CORNERS),$(foreach code,$(AMPLITUDE_CODES),build/amplitude/$(corner).$(code).log))
+
+amplitude: $(AMPLITUDE_RUNS)
+	$(PYTHON) -m warpi.amplitude build/amplitude
+
+build/amplitude/%.log: build layout
+	@mkdir -p build/amplitude
+	@corner=$$(echo $* | cut -d. -f1); code=$$(echo $* | cut -d. -f2); \
+	signoff sim $(SIGNOFF_CONFIG) lo --corner $$corner --at code=$$code --out build/amplitude/$* >$@ 2>&1; \
+	grep -q "^lo $$corner" $@ || { tail -n 5 $@; echo "no figures from lo at $$corner, code $$code"; exit 1; }
 
 # unit tests of the measurement code
 test:
