@@ -40,7 +40,8 @@ box 0 0 0 0
 set switch [generate sg13_lv_nmos w 1 l 0.13 nf 2 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0 diffcov 50]
 set inv_n [generate sg13_lv_nmos w 1 l 0.13 nf 1 guard 0 botc 0 viagate 0 viasrc 100 viadrn 100]
 set inv_p [generate sg13_lv_pmos w 2 l 0.13 nf 1 guard 0 topc 0 viagate 0]
-set mim [generate cap_cmim w 1.55 l 1.55 wmin 1.14 lmin 1.14]
+set mim_l 1.8
+set mim [generate cap_cmim w 1.55 l $mim_l wmin 1.14 lmin 1.14]
 set res [generate rppd w 0.5 l 20 guard 0 bar 0]
 
 # unit: Cp above the switch, Cn below, Ra and Rb under Cn; origin at the switch centre
@@ -50,9 +51,14 @@ set y_cn -3.6
 set y_res -16.03
 set y_end -26.9
 
+# The MIMs are longer than wide and grow away from the switch, so the plate taps stay put.
+set grow [expr {($mim_l - 1.55) / 2.0}]
+set y_mim_p [expr {$y_cp + $grow}]
+set y_mim_n [expr {$y_cn - $grow}]
+
 load warpi_bank_unit
-place $mim 1.8 $y_cp
-place $mim 1.8 $y_cn
+place $mim 1.8 $y_mim_p
+place $mim 1.8 $y_mim_n
 place $res 0.75 $y_res
 place $res 2.85 $y_res
 place $switch 0.9 0
@@ -109,8 +115,8 @@ rect m1 0 -1.55 $width -1.11
 
 # dummy: the same MIMs and resistors with every terminal on vss
 load warpi_bank_dummy
-place $mim 1.8 $y_cp
-place $mim 1.8 $y_cn
+place $mim 1.8 $y_mim_p
+place $mim 1.8 $y_mim_n
 place $res 0.75 $y_res
 place $res 2.85 $y_res
 rect psd 0 -1.55 $width -1.11
@@ -138,23 +144,28 @@ via v4 $x_b [expr {$y_cn + 1.3}]
 rect m4 3.28 [expr {$y_cn + 0.94}] 3.48 [expr {$y_cn + 1.66}]
 
 # top plates to their bottom plates through TopVia1, 1.17 um clear of the MIM contact
-foreach {y_mim sign} [list $y_cp 1 $y_cn -1] {
-    set y_via [expr {$y_mim + $sign * 2.055}]
+foreach {y_mim sign} [list $y_mim_p 1 $y_mim_n -1] {
+    set y_via [expr {$y_mim + $sign * (2.055 + $grow)}]
     rect m5 1.49 [expr {min($y_mim, $y_via)}] 2.11 [expr {max($y_mim, $y_via)}]
     rect v5 1.49 [expr {$y_via - 0.31}] 2.11 [expr {$y_via + 0.31}]
     rect m6 0.98 [expr {min($y_mim, $y_via + $sign * 0.65)}] 2.62 [expr {max($y_mim, $y_via + $sign * 0.65)}]
 }
 
 # bank: bit k has 2^k units placed symmetrically about the centre unit (bit 0)
+# The pitch is 0.4 um wider than a unit, so the a and b columns of mirrored neighbours sit
+# 0.64 um apart. Abutted, they coupled enough to load an off unit whenever its neighbours were
+# on, and the codes above 16 stepped about a quarter less than those below.
 load warpi_bank
 set x_row 12.0
 set units 31
+set pitch 4.0
+set inset [expr {($pitch - $width) / 2.0}]
 set y_bus {}
 for {set i 0} {$i < 10} {incr i} {lappend y_bus [expr {-27.4 - 0.7 * $i}]}
-set x_end [expr {$x_row + $width * ($units + 2)}]
+set x_end [expr {$x_row + $pitch * ($units + 2)}]
 
-place warpi_bank_dummy $x_row 0
-place warpi_bank_dummy $x_end 0 h
+place warpi_bank_dummy [expr {$x_row + $inset}] 0
+place warpi_bank_dummy [expr {$x_end - $inset}] 0 h
 for {set p 0} {$p < $units} {incr p} {
     set distance [expr {abs($p - 15)}]
     set bit 0
@@ -162,7 +173,7 @@ for {set p 0} {$p < $units} {incr p} {
         set bit 4
         while {$distance % 2 == 0} {incr bit -1; set distance [expr {$distance / 2}]}
     }
-    set x [expr {$x_row + $width * ($p + 1)}]
+    set x [expr {$x_row + $pitch * ($p + 1) + $inset}]
     if {$p % 2} {
         place warpi_bank_unit [expr {$x + $width}] 0 h
         set x_on [expr {$x + $width - 1.82}]
@@ -180,11 +191,14 @@ for {set p 0} {$p < $units} {incr p} {
     via v2 $x_off $y_off
 }
 
+# tap metal across the gaps between units
+rect m1 $x_row -1.55 $x_end -1.11
+
 # collector rails over the MIM rows
-set x_first [expr {$x_row + $width + 0.98}]
-set x_last [expr {$x_row + $width * $units + 2.62}]
-rect m6 $x_first [expr {$y_cp - 0.82}] $x_last [expr {$y_cp + 0.82}]
-rect m6 $x_first [expr {$y_cn - 0.82}] $x_last [expr {$y_cn + 0.82}]
+set x_first [expr {$x_row + $pitch + $inset + 0.98}]
+set x_last [expr {$x_row + $pitch * $units + $inset + 2.62}]
+rect m6 $x_first [expr {$y_mim_p - 0.82}] $x_last [expr {$y_mim_p + 0.82}]
+rect m6 $x_first [expr {$y_mim_n - 0.82}] $x_last [expr {$y_mim_n + 0.82}]
 
 # code and off lines: off0..off4, then code0..code4
 foreach y $y_bus {rect m2 0.8 [expr {$y - 0.15}] [expr {$x_end - 0.1}] [expr {$y + 0.15}]}
@@ -232,8 +246,8 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin c_p m6 [expr {$x_first + 1.0}] $y_cp
-pin c_n m6 [expr {$x_first + 1.0}] $y_cn
+pin c_p m6 [expr {$x_first + 1.0}] $y_mim_p
+pin c_n m6 [expr {$x_first + 1.0}] $y_mim_n
 for {set k 4} {$k >= 0} {incr k -1} {pin code$k m2 0.9 [lindex $y_bus [expr {5 + $k}]]}
 pin vdd m1 0.7 [expr {$y_p + 1.72}]
 pin vss m1 0.0 -1.33

@@ -10,13 +10,13 @@ C {iopin.sym} -200 -210 0 0 {name=p2 lab=c_n}
 C {iopin.sym} -200 -180 0 0 {name=p3 lab=on}
 C {iopin.sym} -200 -150 0 0 {name=p4 lab=off}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=Cp model=cap_cmim w=1.55e-6 l=1.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=Cp model=cap_cmim w=1.55e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -130 0 0 {name=l1 lab=c_p}
 C {lab_pin.sym} 100 -70 0 0 {name=l2 lab=a}
-C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cn model=cap_cmim w=1.55e-6 l=1.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=Cn model=cap_cmim w=1.55e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 0 {name=l3 lab=c_n}
 C {lab_pin.sym} 400 -70 0 0 {name=l4 lab=b}
-T {1.55 um MIM, about 4 fF each side, sized with L1 for 65.3 to 55.5 GHz at typical} 120 -180 0 0 0.2 0.2 {}
+T {1.55 x 1.8 um MIM each side, sized with L1: a longer unit widens the code range but also the step near 60 GHz at ss} 120 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 50 0 0 {name=Msw_a l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.38p ps=5.36u pd=2.76u}
