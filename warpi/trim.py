@@ -15,9 +15,10 @@ CODES = range(32)
 
 # The tester knows only the typical part. Until the model exists, its code table is the
 # straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
-# --corner tt_27C_1v20, schematic, L1 = 39.75 pH, 1.55 um bank units), and its slope is
+# --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider,
+# L1 = 31.8 pH, 1.55 x 1.8 um bank units on a 4 um pitch), and its slope is
 # (f_code31 - f_code0)/31 of that run.
-TYPICAL_F_HZ = {0: 65.5108e9, 16: 59.8439e9, 31: 55.5366e9}
+TYPICAL_F_HZ = {0: 64.1461e9, 16: 59.5537e9, 31: 56.1977e9}
 
 
 def typical_line():
