@@ -16,9 +16,10 @@ XMreplica_tail replica_tail vtail 0 0 sg13_lv_nmos w=10u l=0.3u ng=1 m=1 as=3.4p
 Creplica replica 0 1.5p
 Rvbb replica vbb 300
 
-* Everything the macro hangs on the collectors at code 16 (bank, buffer and divider inputs) as one
-* 67 fF cap_cmim, sized so that the schematic core runs at 59.65 GHz at typical.
-XCbank c_p c_n cap_cmim w=6.45e-6 l=6.45e-6 m=1
+* Everything the macro hangs on the collectors at code 16 (bank, buffer, divider and detector) as
+* one 85 fF cap_cmim, sized so that the extracted core runs where the macro's range bench puts
+* code 16 at typical (59.55 GHz, extracted core and bank, L1 = 31.8 pH).
+XCbank c_p c_n cap_cmim w=7.26e-6 l=7.26e-6 m=1
 
 Xtransformer c_p c_n b_p b_n vdd vbb warpi_transformer
 Xdut c_p c_n b_p b_n vtail 0 warpi_core
