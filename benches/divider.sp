@@ -1,6 +1,6 @@
 Warpi test divider testbench
 .param vdd=1.2
-.param fin=60e9 ain=0.35
+.param fin=66e9 ain=0.32
 .param rpad=50 en_on=1
 .param inoise=11.7u
 .csparam fin_hz={fin}
