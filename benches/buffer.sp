@@ -13,7 +13,8 @@ Iref_ideal ref_gate 0 100u
 XMref_in ref_gate ref_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMref_out iref ref_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cline iref 0 2p
-Xbias iref en vbb vbn en_buf vdd 0 warpi_bias
+* no core here: the loop's detector inputs sit at vdd and vtail drives nothing
+Xbias iref en vdd vdd vbb vtail_idle vbn en_buf vdd 0 warpi_bias
 
 * en through 1 kohm, high from the start, or stepped at 0.1 ns with a 50 ps edge
 Ven en_src 0 PWL(0 {vdd*en_on*en_start} 100p {vdd*en_on*en_start} 150p {vdd*en_on})

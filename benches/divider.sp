@@ -17,7 +17,8 @@ XMref_out iref ref_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36
 Cline iref 0 2p
 Ven en_src 0 PWL(0 0 100p 0 150p {vdd*en_on})
 Ren en_src en 1k
-Xbias iref en vbb vbn en_buf vdd 0 warpi_bias
+* no core here: the loop's detector inputs sit at vdd and vtail drives nothing
+Xbias iref en vdd vdd vbb vtail_idle vbn en_buf vdd 0 warpi_bias
 
 * tank stand-in
 Vinp src_p 0 DC {vdd} SIN({vdd} {ain} {fin}) AC 1
