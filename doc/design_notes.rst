@@ -227,3 +227,171 @@ gave 19.3 ns at tt_27C_1v20 and 20.5 ns at ss_0C_1v14 (row 20 ns). Cause: the li
 capacitance grew about fourfold and the 50 uA diode charges it alone. Fix: the pin mirror and
 the pMOS diode at 100 uA, twice the width, so every pMOS source keeps its current. The bias
 bench then gave 15.7, 17.1 and 14.4 ns at tt, ss and ff.
+
+The common-mode ring sank under the divider's leak
+--------------------------------------------------
+
+With the loop, the common_mode bench's held differential mode leaves no amplitude, so the loop
+drives vtail to its limit and the core sits at its largest tail current, the case that the
+design review asked to check. The common mode is then so well damped that the 2 fC kick left a
+ring of 0.6 to 0.8 mV, under twice the 0.5 to 1.4 mV of differential signal that the
+free-running divider leaves, and the figure refused tt_27C_1v20 and ff_85C_1v26. Fix: a 10 fC
+kick. The ratio is then 0.029, 0.011 and 0.084 at tt, ss and ff with vtail at 0.94, 0.89 and
+0.99 V (signoff sim of the common_mode bench, schematic core, codes 0 and 31).
+
+Drawn cells
+===========
+
+The core's tail fingers missed the emitter strap
+------------------------------------------------
+
+After the tail grew from four 10 um fingers at l = 0.3 um to ten 12.5 um fingers at
+l = 0.13 um, LVS found two extra nMOS in the layout with their drains on floating nets
+(`signoff run signoff/warpi_core.toml`). Cause: the Metal3 emitter strap spanned a fixed 1 um
+past the tail's centre line, which covered four fingers but not ten, and Magic's generator put
+12 um fingers on its grid for the 12.5 um asked. Fix: the strap reaches the first and last
+finger from the script's own finger pitch, and each tail half is 120 um of 12 um fingers in the
+schematic as drawn.
+
+The core's guard ring sat too close to the tail gates
+-----------------------------------------------------
+
+With gates contacted only at the top, Magic's nMOS generator drew the guard ring 0.22 um from
+the gate ends, and KLayout's deck reported eight pSD.j errors. Fix: `set_y_to_guard 0.4`.
+
+The core's collector stacks loaded the tank
+-------------------------------------------
+
+The first drawn core ran 3.3 % low against its schematic at tt_27C_1v20 (core_osc bench,
+extracted against `--schematic`). Full-width Metal3 to Metal5 blocks sat 0.25 um from the
+emitter strap. Removing one group of wiring capacitors at a time showed the collector node
+dominating, at about 0.16 GHz per fF to e or vss and 0.3 GHz per fF to the base. Fix: risers
+narrowed to the 2.7 um column and started about 1 um from the strap, the base riser moved out
+from under the collector column, and the top-metal columns spaced 3 um apart. Per side, c to e
+fell from 3.67 to 1.86 fF and c to b from 1.83 to 0.94 fF, and the shift is 2.1 %.
+
+The core's own bench lost touch with the macro
+----------------------------------------------
+
+The core's configuration judges the core alone, with one MIM across the collectors standing for
+what the macro hangs on them at code 16. Sized at first for the schematic, it missed 55.5 GHz at
+ss_0C_1v14 with L1 = 39.75 pH and 65.3 GHz at ff_85C_1v26 once L1 became 31.8 pH. Fix: the MIM
+is sized so that the extracted core runs at the macro's code-16 frequency at typical,
+59.55 GHz (about 85 fF, 7.26 um).
+
+The bank's off capacitance grew in layout
+-----------------------------------------
+
+The first drawn bank extracted to 49.8 fF at code 0 against 29.0 fF on its schematic, and its
+code-31 to code-0 ratio was 1.32 to 1.36, under its 1.384 row. Each unit had 1.69 fF between its
+two switch nodes: the a line passed under the other plate, the contact strips' via pads faced
+each other, and both lines ran beside the gate line. Fix: a and b on the unit's edges, clear of
+the other plate, leaving their strips up and down through single vias, with half-height switch
+contacts. That brought a to b to 0.54 fF and code 0 to 44.4 fF (ratio 1.511 at tt;
+`signoff run signoff/warpi_bank.toml`).
+
+Magic left the rppd without its marker
+--------------------------------------
+
+Magic writes rppd without EXTBlock (111/0), so LVS found no resistors. Sizing the marker to the
+GatPoly alone covered only the heads, because Magic puts the body on PolyRes (128/0). Fix: the
+layout scripts add EXTBlock over the heads and the body, grown by 0.18 um, through KLayout.
+
+Magic's device generator keeps its last parameters
+--------------------------------------------------
+
+After the bank switch was generated without source and drain vias, the inverter nMOS came out
+without them too, and LVS lost its drains. A second call with the same parameters also makes no
+new cell. Fix: the scripts pass every parameter on every call and keep one cell per parameter
+set.
+
+The extracted bank took the range away
+--------------------------------------
+
+With the core and bank extracted in every macro bench (L1 = 39.75 pH, 1.55 um units on a
+3.6 um pitch), the range bench gave 58.65, 54.76 and 52.40 GHz at codes 0, 16 and 31 at
+tt_27C_1v20, and range_top and centre_typical were missed at every corner. Most of the drawn
+bank's extra capacitance is there at code 0, so code 0 over code 31 shrank to 1.12. We fitted
+1/f^2 = K (C_rest + C_bank(code)) at each corner from the bank's own deck over all 32 codes and
+chose the unit and L1 from it; the fit predicted the next runs within 0.1 GHz. Fix: units of
+1.55 by 1.8 um and L1 = 31.8 pH, which give 64.15, 59.55 and 56.20 GHz at tt and a 313 MHz
+estimated step at ss (range bench, extracted core and bank).
+
+Neighbouring bank units loaded each other
+-----------------------------------------
+
+Over all 32 codes at tt the extracted bank stepped 0.85 fF a code below code 16 and 0.63 fF
+above it. The Metal3 columns of mirrored neighbours ran 0.24 um apart and coupled about 2.2 fF,
+and once bit 4 is on, every unit still off sees that coupling to an AC ground. The low codes,
+where ss_0C_1v14 crosses 60 GHz, then stepped about 15 % more than average. Fix: a 4.0 um pitch,
+which brings the two halves to 0.79 and 0.69 fF a code. The step across 60 GHz at ss, from codes
+6, 7 and 8 run one by one in a copy of the range deck, is 327 MHz.
+
+The bias extraction hung on two shorts
+--------------------------------------
+
+The first `signoff extract` of the bias ran over 14 minutes in ext2spice, while a plain Magic
+extraction took under a second and showed two shorts: a vss via stack touched the gate riser of
+the en_buf pull-down (en_n to vss), and the vbb resistor's lower head sat on the HBT vdd line
+(replica to vdd). Fix: the stacks moved onto source strips and the resistor up.
+
+Small pads broke the minimum-area rules
+---------------------------------------
+
+Via pads of 0.3 um square failed the Metal2 to Metal4 minimum area (0.144 um2). Fix: pads of
+0.5 by 0.3 um along each metal's direction, with 0.3 um squares kept only at bends, where the
+wires give the area. The narrow bias devices' generated strips were lengthened below the
+diffusion for the same reason, and the HBT row's tap moved 0.4 um away from the npn13G2 cell's
+pSD (pSD.b).
+
+Buffer and divider
+==================
+
+The LO buffer's pull-downs could not be helped from the other output
+--------------------------------------------------------------------
+
+The first buffer passed only 0.43 to 0.51 of its input at ss_0C_1v14 and 66 GHz (276 mV peak
+differential for 0.32 V in, buffer bench with the macro's bias). The falling edge slewed, and
+the output bottomed near 0.1 V, where the pull-down ran out of drain voltage. The first fix
+tried was a pull-down whose gate is AC-coupled (cap_cmim, rppd bias) from the opposite output.
+It lost swing at every size tried (0.36 to 0.45 of the input against 0.61 with the same DC
+current), because a 40 um, l=0.13 um gate is about 56 fF and its fT at that bias is close to
+66 GHz. The coupled gate loads the other output with more charging current than it adds to
+the pull-down. Fix: DC pull-downs, short and narrow (22 um at l=0.13 um, about 3.6 mA at ss),
+whose smaller drain capacitance matters more than their earlier triode region, and Nx=6
+followers, whose lower Vbe gives the output more room at 1.14 V. The result is 462 mV at
+66 GHz and 493 mV at 55 GHz for 0.32 V in at ss_0C_1v14. Runs: the buffer block deck
+swept at ss_0C_1v14 and tt_27C_1v20, then the buffer bench at all three corners.
+
+The buffer's off current rose with its local reference
+------------------------------------------------------
+
+With the pull-downs on a local l=0.13 um diode, the buffer drew 12 uA with en low at
+ff_85C_1v26. Cause: with en_buf at 0 V the pMOS mirror gate floated one threshold below vdd,
+and its leakage into the small diode was copied 37 times by the pull-downs. Fix: a weak pMOS
+keeper (0.3 um by 3 um, gate on en_buf) holds the mirror gate at vdd while disabled, which
+brings the off current to 1.2 uA. Run: the buffer bench at ff_85C_1v26, before and after.
+
+A local l=0.13 um reference was too slow for the divider's clocked tails
+------------------------------------------------------------------------
+
+Mirroring the divider's clocked tails from a local l=0.13 um diode (fed from en_buf through an
+l=0.3 um copy of the rail diode and a pMOS mirror) made its bias node take 1 to 2.4 ns after
+enable, and the divider's t90 grew from 0.6 ns to 1.4 to 2.4 ns at tt_27C_1v20. Cause: the
+diode's 200 to 400 uA must charge the four coupling capacitors and gates through their rppd,
+while en_buf gives its charge at once from its reservoir (38 pF then). Tails of l=0.3 um lose too
+much clock through their larger gate. Fix: every divider current source is l=0.3 um and takes
+en_buf directly, which is the gate voltage of the bias block's l = 0.3 um rail diode, so each
+mirrors a reference of its own length with no local node to charge. Runs: the divider deck with
+the bias node traced after en at tt_27C_1v20.
+
+The divider's band moved with its latch loads
+---------------------------------------------
+
+With the l=0.3 um tails the divider free-ran at 66 GHz at ss_0C_1v14 with 160 ohm latch loads
+(2.35), and at 55 GHz at ff_85C_1v26 with 120 ohm loads (1.67). Smaller coupling capacitors
+(40 fF) also let the fast corner free-run. Fix: about 130 ohm loads (l = 0.8 um) and 74 fF
+coupling capacitors, which divide at 55 and 66 GHz at all three corners with 0.32 and 0.40 V
+in, pads attached and open. The margins are narrow: the slow corner fails again at 69 GHz and
+the fast corner at 51 GHz. Runs: the divider deck's pads-attached transient at those points,
+then the divider bench at every corner.
