@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a second reading
-of the plan found four more cases. Each row gives the failing case, its severity, the fix, and
+of the plan found four more cases. The first cut was then reviewed from its netlists, waveforms
+and sign-off figures (DR9 to DR13), and the plan's change to an amplitude loop was reviewed in
+turn (DR14 to DR19). Each row gives the failing case, its severity, the fix, and
 the bench figure or run that covers it. Where the cover is still open, the row says so and the
 figure stands in ``signoff/pending``.
 
@@ -87,9 +89,11 @@ figure stands in ``signoff/pending``.
    * - Bank wiring
      - Range rows on a drawn core with a schematic bank miss the bank's wiring.
      - serious
-     - Estimated wire loads stay on every schematic view a bench uses; once drawn, core and bank
-       are extracted together.
-     - The bank carries ``Cw_c_p`` and ``Cw_c_n``; the extracted case is pending with the layout.
+     - Core, bank and bias are drawn, and every macro bench simulates all three extracted
+       (capacitance only). The range was re-centred there: L1 = 31.8 pH, 1.55 by 1.8 um units on
+       a 4 um pitch.
+     - range bench at every corner on the extracted core and bank (the range rows), and the
+       bank's own configuration (``bank_capacitance_ratio``).
    * - Common mode
      - A small tail drop leaves the common-mode loop gain above one.
      - serious
@@ -98,3 +102,77 @@ figure stands in ``signoff/pending``.
      - common_mode bench at codes 0 and 31 at every corner, row ``common_mode_decays`` of the
        project's configuration. The ring's later amplitude is at most 0.148, 0.071 and 0.317 of
        its earlier one at tt_27C_1v20, ss_0C_1v14 and ff_85C_1v26.
+   * - DR9
+     - With a fixed tail the collector amplitude ran from 6 mV (ss_0C_1v14, code 31) to 0.505 V
+       (ff_85C_1v26, code 0).
+     - serious
+     - An amplitude loop sets the tail (DR14).
+     - lo bench prints ``collector_p_mv``, ``collector_n_mv``, ``emitter_dc_v``, ``tail_ma``,
+       ``vtail_v`` and ``buffer_transfer`` at codes 0 and 31 at every corner; the table at codes
+       0, 8, 16, 24 and 31 is in the design notes (``make amplitude``).
+   * - DR10
+     - The LO buffer's falling edge slewed and passed 0.43 to 0.47 of a large swing.
+     - serious
+     - DC pull-downs of 22 um at l = 0.13 um from a local reference of their own length, and Nx=6
+       followers. AC coupling from the opposite output was tried and lost swing (design notes).
+     - buffer bench at every corner (transfer 0.72, 0.82 and 0.88 at ss, tt and ff for 0.32 V in
+       at 66 GHz, schematic) and ``buffer_transfer`` in the lo bench.
+   * - DR11
+     - The bank's off switches loaded c_p more than c_n, 7 % apart at code 0.
+     - minor
+     - Each unit switch is two mirrored halves with equal junctions on both plates, and the units
+       alternate orientation in the layout.
+     - lo bench's ``collector_mismatch_pct`` at code 0: 0.01 % at ss_0C_1v14 and 0.17 % at
+       ff_85C_1v26 (schematic bank, before the bank was extracted in the macro).
+   * - DR12
+     - The divider's and buffer's tails were mirrored across channel lengths; the divider took
+       6.7 to 12.3 mA.
+     - minor
+     - Divider current sources at l = 0.3 um straight from en_buf (the rail diode's length), the
+       buffer's pull-downs from a local l = 0.13 um diode.
+     - divider bench: 5.9, 6.8 and 7.5 mA at ss, tt and ff (-13 % and +10 %), dividing at 55 and
+       66 GHz with the pads attached and open (schematic).
+   * - DR13
+     - The windings' loss had no temperature coefficient.
+     - minor
+     - The series resistors carry tc1 = 2e-3 about 27 C.
+     - transformer bench: Q of 10.57, 10.00 and 8.96 at 0, 27 and 85 C.
+   * - DR14
+     - No open-loop tail holds the amplitude window over codes and corners.
+     - serious
+     - warpi_bias holds a peak detector on the collectors, a replica detector, an rppd set drop
+       fed from IREF and a degenerated five-transistor OTA that drives vtail, the core's split
+       tail gate.
+     - lo bench's collector amplitudes at codes 0 and 31 at every corner, and the amplitude
+       table.
+   * - DR15
+     - A larger tail lowers the emitters and raises peak Vce at ff; the start-up overshoot adds.
+     - serious
+     - Set amplitude near 0.35 V single-ended; start clamp instead of a kick at enable.
+     - Open: the settled peak Vce at ff_85C_1v26 is 1.45 to 1.46 V, but the start-up overshoot
+       reaches 1.64 V at code 0 (lo bench, vce_peak pending with its attempts).
+   * - DR16
+     - A pull-down coupled from a collector detunes and damps the tank.
+     - serious
+     - Nothing is coupled from a collector; the buffer uses DC pull-downs.
+     - range rows at every corner, and the buffer bench's ``cin_ff`` (21.7, 19.4 and 17.8 fF at
+       ss, tt and ff, under the first cut's).
+   * - DR17
+     - en_buf sagged at enable and recovered in about 45 ns, which the lo bench could not see.
+     - serious
+     - The rail diode carries 1 mA (ten times, same density) into an 8 pF reservoir, and the lo
+       bench takes its final amplitude from a run with en high from the start.
+     - lo bench prints ``en_buf_sag_mv`` and ``en_buf_short_at_3ns_mv`` beside ``t90_ns``.
+   * - DR18
+     - The common-mode loop gain rises with the tail current.
+     - serious
+     - The common_mode bench holds the differential mode at rest, so the loop holds the tail at
+       its largest; the row is judged there.
+     - ``common_mode_decays`` at codes 0 and 31 at every corner, with vtail printed (0.89 to
+       0.99 V). The settled tail is smaller, which the review's own analysis makes the easier
+       case; it is not simulated separately.
+   * - DR19
+     - The power budget did not add up at code 31.
+     - minor
+     - Budget from measured totals: the divider at 6.8 mA, the loop's tail at 2.7 to 6.3 mA.
+     - lo bench's ``power_mw`` at tt at codes 0 and 31 (the power row).
