@@ -9,6 +9,7 @@ stationary noise, so the figure is an estimate and is printed as one."""
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -22,6 +23,8 @@ PULSE_S = 0.4e-12
 SETTLE_S = 1.2e-9
 AFTER_S = 0.3e-9
 OFFSET_HZ = 1e6
+# phase runs at once; each is one single-threaded ngspice
+WORKERS = 4
 
 
 def phase_step(reference, perturbed, after, period):
@@ -99,11 +102,16 @@ def main():
         frequency = waveform.frequency(time, diff, SETTLE_S / 2, periods=30)
         period = 1 / frequency
         zero = waveform.first_crossing(time, diff, 0.0, SETTLE_S)
-        steps = []
-        for phase in range(PHASES):
-            at = zero + phase * period / PHASES - PULSE_S / 2
-            pert_time, pert_diff, _ = simulate(f"pn_phase{phase:02d}", at + AFTER_S + 0.1e-9, at, frequency)
-            steps.append(phase_step((time, diff), (pert_time, pert_diff), at + AFTER_S / 2, period))
+        starts = [zero + phase * period / PHASES - PULSE_S / 2 for phase in range(PHASES)]
+
+        def perturbed(phase):
+            at = starts[phase]
+            return simulate(f"pn_phase{phase:02d}", at + AFTER_S + 0.1e-9, at, frequency)
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = list(pool.map(perturbed, range(PHASES)))
+        steps = [phase_step((time, diff), (pert_time, pert_diff), at + AFTER_S / 2, period)
+                 for at, (pert_time, pert_diff, _) in zip(starts, runs)]
     except (SimulationError, waveform.WaveformError) as error:
         print(f"error: phase_noise: {error}", file=sys.stderr)
         return 1
