@@ -228,6 +228,43 @@ capacitance grew about fourfold and the 50 uA diode charges it alone. Fix: the p
 the pMOS diode at 100 uA, twice the width, so every pMOS source keeps its current. The bias
 bench then gave 15.7, 17.1 and 14.4 ns at tt, ss and ff.
 
+Open: the loop starts slowly at ss and overshoots at ff
+-------------------------------------------------------
+
+Open. With en high the five-transistor OTA drives vtail up while the detector still sees no
+amplitude, so its input pair sits a set drop below the replica, near 0.13 V at ss_0C_1v14, and
+its output cannot rise above about 0.6 V. Code 31 at that corner needs about 0.62 V before the
+core's loop gain passes one, so the oscillation waits for vtail to creep up, and t90 is 3.9 to
+4.2 ns (row 3 ns). At the fast corner the same ramp runs past the level that the loop settles
+at before the amplitude has grown, and the amplitude overshoots: peak Vce reaches 1.64 V at
+ff_85C_1v26, code 0 (1.80 V at tt_27C_1v20, code 0 once the lighter buffer went in), against
+1.45 to 1.50 V settled. Attempts, lo bench, schematic core, code 31 at ss and code 0 at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - t90 at ss, code 31
+     - peak Vce at ff, code 0
+   * - start clamp at the tail's threshold (2 uA in 4 um diodes)
+     - 4.09 ns
+     - 1.64 V
+   * - clamp at 4 uA/um, meant to sit at a 1.2 to 1.8 mA tail; its two-diode stack is starved at
+       1.14 V, so it lands near threshold at ss
+     - 4.16 ns
+     - 1.64 V
+   * - tail doubled to 2 x 240 um, clamp at 2 uA/um
+     - 5.20 ns
+     - 1.66 V (the clamp then holds the tail above the loop's level at ff)
+   * - tail of 2 x 180 um, clamp at 3 uA/um, pair 40 um wide
+     - 3.90 ns
+     - 1.72 V
+
+Wider tails help the slow corner only until the clamp takes the fast corner out of the loop's
+hands, and a faster ramp trades one row for the other. The next step is an error amplifier
+whose output reaches vdd - 0.15 V with no amplitude (a folded stage or a second, common-source
+stage with its own compensation), so that the start does not depend on the detector.
+
 The common-mode ring sank under the divider's leak
 --------------------------------------------------
 
