@@ -1,5 +1,7 @@
 # warpi_bank layout: 31 switched MIM units in one row, dummies at the ends, code inverters on the left
 
+source layout/kit.tcl
+
 random seed 1
 set gds build/layout/warpi_bank.gds
 
@@ -255,22 +257,5 @@ pin vss m1 0.0 -1.33
 select top cell
 gds write $gds
 
-# Magic leaves EXTBlock (111/0) out of rppd, so KLayout adds it 0.18 um around each resistor's body and heads
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly, marker = layout.layer(5, 0), layout.layer(128, 0)
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    bodies = db.Region(cell.shapes(marker))
-    if not bodies.is_empty():
-        region = (db.Region(cell.shapes(poly)).interacting(bodies) + bodies).sized(180)
-        cell.shapes(extblock).insert(region.merged())
-layout.write(sys.argv[1])
-}
-set python python3
-if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
-exec $python -c $extblock $gds
+add_extblock $gds
 quit -noprompt

@@ -1,5 +1,7 @@
 # warpi_bias layout, written to build/layout/warpi_bias.gds
 
+source layout/kit.tcl
+
 # MOS total width, length and fingers (um), as in the schematic. The loop's sizes may still move,
 # so the placement and wiring below follow these values and every other size.
 array set size {
@@ -371,25 +373,9 @@ lassign [gate Mprecharge] x_pre_gate yg
 wire $x_pre_gate $yg $x_pre_gate [expr {$y_e - 2.4}]
 
 # ---------------------------------------------------------------- top edge
-# npn13G2 from the kit's PCell, because Magic's own npn gives GDS that the DRC deck refuses
-set pcell $out/npn13G2_x1
-set script [open $pcell.py w]
-puts $script {import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
-static = layout.create_cell("npn13G2_x1")
-static.copy_tree(variant)
-layout.delete_cell(variant.cell_index())
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(out, options)
-}
-close $script
-set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-exec klayout -zz -rd out=$pcell.gds -r $pcell.py >@ stdout 2>@ stderr
+set pcell_gds [npn_pcell $out 1]
 gds readonly true
-gds read $pcell.gds
+gds read $pcell_gds
 load warpi_bias
 
 # Turned over, so the base faces the top edge. The base lands on Metal3 1.7 um above the emitter,
@@ -655,22 +641,5 @@ select top cell
 set gds $out/warpi_bias.gds
 gds write $gds
 
-# Magic leaves EXTBlock (111/0) out of rppd, so KLayout adds it 0.18 um around each resistor's body and heads
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly, marker = layout.layer(5, 0), layout.layer(128, 0)
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    bodies = db.Region(cell.shapes(marker))
-    if not bodies.is_empty():
-        region = (db.Region(cell.shapes(poly)).interacting(bodies) + bodies).sized(180)
-        cell.shapes(extblock).insert(region.merged())
-layout.write(sys.argv[1])
-}
-set python python3
-if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
-exec $python -c $extblock $gds
+add_extblock $gds
 quit -noprompt

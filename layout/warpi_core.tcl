@@ -1,5 +1,7 @@
 # Warpi core layout: writes build/layout/warpi_core.gds
 
+source layout/kit.tcl
+
 # each tail half, beside its transistor (total width in um)
 set tail_w 120
 set tail_l 0.13
@@ -15,26 +17,10 @@ set out build/layout
 file mkdir $out
 random seed 2718
 
-# npn13G2 from the kit's PCell, because Magic's own npn gives GDS that the DRC deck refuses
-set pcell $out/npn13G2_x$hbt_nx
-set script [open $pcell.py w]
-puts $script {import pya
-layout = pya.Layout()
-layout.dbu = 0.001
-variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
-static = layout.create_cell(name)
-static.copy_tree(variant)
-layout.delete_cell(variant.cell_index())
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(out, options)
-}
-close $script
-set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-exec klayout -zz -rd nx=$hbt_nx -rd name=npn13G2_x$hbt_nx -rd out=$pcell.gds -r $pcell.py >@ stdout 2>@ stderr
+set pcell_gds [npn_pcell $out $hbt_nx]
 
 gds readonly true
-gds read $pcell.gds
+gds read $pcell_gds
 
 load warpi_core
 snap internal
