@@ -33,7 +33,7 @@ def lo_folder(folder, divider_hz=F_LO / 2, vce=((1.31, 1.42), (1.47, 1.20)), set
         "c_p": 1.2 + 2 * settled_size * numpy.sin(phase), "c_n": 1.2 - 1.9 * settled_size * numpy.sin(phase),
         "e": 0.12 + 0 * time, "lo_p": 0.35 + settled_size * numpy.sin(phase), "lo_n": 0.35 - settled_size * numpy.sin(phase),
         "vtail": 0.6 + 0 * time, "en_buf": 0.64 + 0 * time,
-        "i_lc_p": -1.5e-3 + 0 * time, "i_lc_n": -1.5e-3 + 0 * time, "i_lb_p": -0.01e-3 + 0 * time, "i_lb_n": -0.01e-3 + 0 * time,
+        "i_lc_p": 1.5e-3 + 0 * time, "i_lc_n": 1.5e-3 + 0 * time, "i_lb_p": -0.01e-3 + 0 * time, "i_lb_n": -0.01e-3 + 0 * time,
     }
     write(folder / "lo_settled.data", time, *(settled[name] for name in figures.SETTLED_VECTORS))
     write(folder / "lo_pulldown.data", time, 3e-3 + 0 * time, 2.5e-3 + 0 * time)

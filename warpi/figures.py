@@ -66,7 +66,9 @@ def lo(folder):
     vce_time, vce = waveform.read(Path(folder) / "lo_vce.data")
     vce_peak = max(part.max() for part in vce)
 
-    windings = sum(s[name] for name in ("i_lc_p", "i_lc_n", "i_lb_p", "i_lb_n"))
+    # ngspice counts each winding's current from its first node: into the collectors from vdd,
+    # and out of the bases towards vbb, so the base currents enter with a minus sign
+    windings = s["i_lc_p"] + s["i_lc_n"] - s["i_lb_p"] - s["i_lb_n"]
     figures = {
         "t90_ns": t90 * 1e9,
         "swing_mv": swing * 1e3,
@@ -78,7 +80,7 @@ def lo(folder):
         "en_buf_sag_mv": (en_buf_final - en_buf_after.min()) * 1e3,
         "en_buf_short_at_3ns_mv": (en_buf_final - en_buf_late) * 1e3,
         "buffer_transfer": swing / collector_swing,
-        "tail_ma": abs(waveform.window(settled_time, windings, settled_final)[1].mean()) * 1e3,
+        "tail_ma": waveform.window(settled_time, windings, settled_final)[1].mean() * 1e3,
         "emitter_dc_v": waveform.window(settled_time, s["e"], settled_final)[1].mean(),
         "vtail_v": waveform.window(settled_time, s["vtail"], settled_final)[1].mean(),
     }
