@@ -3,24 +3,35 @@ import pytest
 from warpi import trim
 
 
-def test_first_step_moves_down_in_frequency_by_adding_code():
-    slope = -300e6
-    assert trim.first_step(61.5e9, 16, slope) == 21
-    assert trim.first_step(58.5e9, 16, slope) == 11
+def linear_table(code):
+    return 65e9 - 330e6 * code
+
+
+def test_first_step_on_a_typical_part():
+    assert trim.first_step(linear_table(16), 16, table=linear_table) == 15
+
+
+def test_first_step_scales_the_table_by_the_reading():
+    # 3 % slow: 0.97 (65 - 0.33 c) GHz is 60.17 GHz at code 9 and 59.85 GHz at code 10
+    assert trim.first_step(0.97 * linear_table(16), 16, table=linear_table) == 10
+    # 3 % fast: 1.03 (65 - 0.33 c) GHz is 59.97 GHz at code 20
+    assert trim.first_step(1.03 * linear_table(16), 16, table=linear_table) == 20
 
 
 def test_first_step_stays_in_the_bank():
-    assert trim.first_step(70e9, 16, -300e6) == 31
-    assert trim.first_step(50e9, 16, -300e6) == 0
+    assert trim.first_step(80e9, 16, table=linear_table) == 31
+    assert trim.first_step(45e9, 16, table=linear_table) == 0
 
 
-def test_first_step_refuses_a_rising_slope():
+def test_first_step_refuses_a_rising_table():
     with pytest.raises(ValueError):
-        trim.first_step(61e9, 16, 300e6)
+        trim.first_step(61e9, 16, table=lambda code: 55e9 + 300e6 * code)
 
 
-def linear_table(code):
-    return 65e9 - 330e6 * code
+def test_first_step_of_the_slow_corner_lands_next_to_the_best_code():
+    # The sign-off run's slow-corner reading at code 16: the typical table scaled to it puts
+    # 60 GHz nearest code 7, where an average slope had sent the part to code 6.
+    assert trim.first_step(57.5605e9) == 7
 
 
 def test_nearer_neighbour_in_both_directions():

@@ -1,7 +1,8 @@
 """Production trim on the transistors: the tester's procedure, step by step.
 
-The tester measures the divided output at code 16, steps by the typical code slope, measures
-again, and moves at most one code to the neighbour that it predicts to be nearer 60.00 GHz."""
+The tester measures the divided output at code 16, steps to the code that the typical code
+table predicts nearest 60.00 GHz, measures again, and moves at most one code to the neighbour
+that it predicts to be nearer."""
 
 import sys
 
@@ -16,8 +17,7 @@ CODES = range(32)
 # The tester knows only the typical part. Until the model exists, its code table is the
 # straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
 # --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider,
-# L1 = 31.8 pH, 1.55 x 1.8 um bank units on a 4 um pitch), and its slope is
-# (f_code31 - f_code0)/31 of that run.
+# L1 = 31.8 pH, 1.55 x 1.8 um bank units on a 4 um pitch).
 TYPICAL_F_HZ = {0: 64.1461e9, 16: 59.5537e9, 31: 56.1977e9}
 
 
@@ -35,16 +35,15 @@ def typical_frequency(code):
     return (offset + slope * code) ** -0.5
 
 
-def typical_slope():
-    return (TYPICAL_F_HZ[31] - TYPICAL_F_HZ[0]) / 31
+def first_step(measured, code=START_CODE, target=TARGET_HZ, table=typical_frequency):
+    """The code whose typical frequency, scaled by the reading at the start code, is nearest the target.
 
-
-def first_step(measured, code=START_CODE, slope=None, target=TARGET_HZ):
-    """The code that the slope predicts for the target, within the bank."""
-    slope = typical_slope() if slope is None else slope
-    if slope >= 0:
-        raise ValueError("the code slope must be negative: frequency falls as capacitance is added")
-    return min(max(code + round((target - measured) / slope), CODES[0]), CODES[-1])
+    The bank's steps grow towards the top of the range, so the typical 1/f^2 line predicts the
+    far codes of a slow or fast part better than one average slope would."""
+    if table(CODES[-1]) >= table(CODES[0]):
+        raise ValueError("the typical table must fall with code: capacitance is added")
+    scale = measured / table(code)
+    return min(CODES, key=lambda candidate: abs(scale * table(candidate) - target))
 
 
 def nearer_neighbour(measured, code, target=TARGET_HZ, table=typical_frequency):

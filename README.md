@@ -47,36 +47,25 @@ the specification are still missed at the corners (see the table and `signoff/pe
 
 ## Results
 
-Every figure below is from a schematic simulation, because no layout exists yet. They come from
-the `make check` run that `.ci/run` made on a clean clone of commit 6514401, whose circuits,
-benches and measurement code are those of this commit. The lo rows take the worse of
-codes 0 and 31. "met" and "missed" are against the specification's limit.
+The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
+CI_COMMIT. The core and the bank are simulated extracted (capacitance only) in every macro bench;
+the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
+own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
+against the specification's limit.
 
-| Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 | Bench |
-| --- | --- | --- | --- | --- | --- |
-| range_top, code 0 | at least 61.5 GHz | 65.53 met | 63.49 met | 66.78 met | range |
-| range_bottom, code 31 | at most 58.5 GHz | 55.49 met | 52.79 met | 58.03 met | range |
-| centre_typical, code 16 | 59 to 61 GHz at tt | 59.81 met | | | range |
-| trim_error | within 200 MHz | +138.1 met | +151.7 met | +63.7 met | trim |
-| trim_error_mismatch, 5 samples | within 200 MHz | -154.8 to +56.3 met | | | trim |
-| phase_noise, estimate | at most -84 dBc/Hz | -88.67 met | -84.76 met | -90.49 met | phase_noise |
-| phase_noise_stretch | at most -90 dBc/Hz at tt | -88.67 missed | | | phase_noise |
-| startup, t90 from en | at most 3 ns | 1.43 met | 4.39 missed | 0.90 met | lo |
-| lo_swing | at least 400 mV | 221 missed | 9.8 missed | 338 missed | lo |
-| vce_peak | at most 1.5 V at ff | | | 1.510 missed | lo |
-| power | at most 32 mW at tt | 23.5 met | | | lo |
-| divides | 1.995 to 2.005 | 2.000 met | 2.043 missed | 2.000 met | lo |
-| bias_startup | at most 20 ns | 13.95 met | 15.53 met | 12.52 met | bias |
-| model_agreement | at most 0.3 % | not built | not built | not built | model |
-| drift_stretch | within 300 MHz | not built | | | model |
-| common_mode_decays (own row) | below 1 | 0.148 met | 0.071 met | 0.317 met | common_mode |
+RESULTS_TABLE
 
-The code step near 60 GHz is 319, 385 and 252 MHz at the three corners (range bench). The
-phase-noise estimate at ss_0C_1v14 is within 0.8 dB of its limit. At ss_0C_1v14, code 31 barely
-oscillates within the 6 ns of the lo bench, which is why its swing is under 10 mV. The first trim
-step at every corner uses a code slope from the typical range run, because the model that should
-supply it is not built. The divider and buffer decks are design benches that no row uses, so the
-sign-off run leaves them out; `make bench BENCH=divider CORNER=...` runs them.
+The drawn cells, each signed off in its own configuration (DRC, LVS and one row on the extracted
+cell, at the three corners):
+
+CELLS_TABLE
+
+The first trim step at every corner uses a code slope from the typical range run on the extracted
+core and bank, because the model that should supply it is not built. The divider and buffer decks
+are design benches that no row uses, so the sign-off run leaves them out;
+`make bench BENCH=divider CORNER=...` runs them. The crossings of the specification's ranges, the
+amplitude table and the mismatch runs are make targets outside CI; what of them has been run is
+in `signoff/pending` and the design notes.
 
 ## Use
 
