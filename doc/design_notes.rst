@@ -276,6 +276,19 @@ free-running divider leaves, and the figure refused tt_27C_1v20 and ff_85C_1v26.
 kick. The ratio is then 0.029, 0.011 and 0.084 at tt, ss and ff with vtail at 0.94, 0.89 and
 0.99 V (signoff sim of the common_mode bench, schematic core, codes 0 and 31).
 
+Trim landed two codes off at the slow corner
+--------------------------------------------
+
+In the sign-off run on the extracted core and bank, trim at ss_0C_1v14 read 57.56 GHz at code
+16, stepped by the typical part's average slope, (f_code31 - f_code0)/31 = -256 MHz a code, to
+code 6, and its one allowed move took it to code 7 at 60.27 GHz: +271.8 MHz, over the 200 MHz
+row. Code 8 sits near 59.95 GHz. Cause: the bank's steps grow towards the top of the range
+(about 330 MHz near 60 GHz at ss against 256 on average), so one average slope sends a slow part
+too far. Fix: the first step takes the code that the typical 1/f^2 line, scaled by the code-16
+reading, puts nearest 60 GHz. It lands on code 7 at ss and on the same codes as before at tt, ff
+and in the five mismatch samples, whose readings the sign-off run logged. The plan asks for the
+model's slope at code 16 once the model exists.
+
 Drawn cells
 ===========
 

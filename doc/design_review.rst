@@ -54,7 +54,9 @@ figure stands in ``signoff/pending``.
      - serious
      - Per-code fit from block simulations; slope checked against (f15 - f17)/2.
      - Not built yet: the model and its bench stand in ``signoff/pending``. The trim bench prints
-       ``first_step_code`` beside the final code.
+       ``first_step_code`` beside the final code. Until the model exists, the first step scales the
+       typical code table by the code-16 reading, because one average slope sent the slow corner
+       two codes past its best (design notes).
    * - DR6
      - IREF alone charging 2 pF took 22.6 ns at ss.
      - serious
