@@ -48,20 +48,53 @@ the specification are still missed at the corners (see the table and `signoff/pe
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-CI_COMMIT. The core and the bank are simulated extracted (capacitance only) in every macro bench;
+297868b (62 minutes on 8 cores, 354 CPU minutes). Its circuits and benches are those of this
+commit except the trim's first step (below). The core and the bank are simulated extracted
+(capacitance only) in every macro bench;
 the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
 own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
 against the specification's limit.
 
-RESULTS_TABLE
+| Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 |
+| --- | --- | --- | --- | --- |
+| range_top | at least 61.5 GHz | 64.14 met | 62.4 met | 65.29 met |
+| range_bottom | at most 58.5 GHz | 56.37 met | 53.98 met | 58.4 met |
+| centre_typical | 59 to 61 GHz at tt | 59.67 met |  |  |
+| trim_error | within 200 MHz | +87.19 met | +271.8 missed; -43.97 met with the new first step (see below) | +31.71 met |
+| trim_error_mismatch | within 200 MHz, 5 samples at tt | -81.3 to 115.3 met |  |  |
+| phase_noise | at most -84 dBc/Hz (estimate) | -91.72 met | -91.91 met | -91.45 met |
+| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -91.72 met |  |  |
+| startup | at most 3 ns | 1.168 to 1.77 met | 1.817 to 4.1 missed | 0.8751 to 1.113 met |
+| lo_swing | at least 400 mV | 520.1 to 562.7 met | 380.7 to 457.1 missed | 588.8 to 649.1 met |
+| vce_peak | at most 1.5 V at ff |  |  | 1.662 to 1.826 missed |
+| power | at most 32 mW at tt | 22.94 to 27.54 met |  |  |
+| divides | 1.995 to 2.005 | 2 to 2 met | 2.002 to 2.008 missed | 2 to 2 met |
+| bias_startup | at most 20 ns | 15.67 to 15.72 met | 17.07 to 17.14 met | 14.29 to 14.35 met |
+| amplitude_loop_stability | at most 20 % | 9.539 to 10.62 met | 10.33 to 12.5 met | 11.7 to 12.35 met |
+| common_mode_decays | below 1 (own row) | 0.001396 to 0.001433 met | 1.317e-06 to 1.363e-06 met | 0.00116 to 0.001256 met |
+| model_agreement | at most 0.3 % | not built | not built | not built |
+| drift_stretch | within 300 MHz, stretch | not built | | |
 
 The drawn cells, each signed off in its own configuration (DRC, LVS and one row on the extracted
 cell, at the three corners):
 
-CELLS_TABLE
+| Cell | Area | Own row (extracted) |
+| --- | --- | --- |
+| warpi_core | 649.69 um2 | core_frequency, the core with a code-16 load in its transformer, within 55.5 to 65.3 GHz |
+| warpi_bank | 5793.5 um2 | bank_capacitance_ratio, code 31 over code 0 at 60 GHz, at least 1.384 |
+| warpi_bias | 12057 um2 | bias_cell_startup, vbb within 2 % in at most 20 ns |
 
-The first trim step at every corner uses a code slope from the typical range run on the extracted
-core and bank, because the model that should supply it is not built. The divider and buffer decks
+Their pictures, made by layout/png.py from the built layouts, are doc/warpi_core.png,
+doc/warpi_bank.png and doc/warpi_bias.png.
+
+In that run trim at ss_0C_1v14 ended at +271.8 MHz, because its first step, by the typical
+part's average code slope, landed two codes past the best one. The first step now takes the code
+that the typical code table (a straight line through 1/f^2 of the typical range run on the
+extracted core and bank), scaled by the code-16 reading, puts nearest 60 GHz, because the model
+that should give the slope is not built. Rerun alone at ss_0C_1v14 it gives -43.97 MHz at code 8, after a first step to code 7
+(`signoff sim signoff/warpi.toml trim --corner ss_0C_1v14 --samples 0`, extracted core and bank). At tt,
+ff and in the five mismatch samples the new first step picks the same codes as the sign-off run
+did, whose readings it logged, so those figures stand; they were not rerun. The divider and buffer decks
 are design benches that no row uses, so the sign-off run leaves them out;
 `make bench BENCH=divider CORNER=...` runs them. The crossings of the specification's ranges, the
 amplitude table and the mismatch runs are make targets outside CI; what of them has been run is
