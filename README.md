@@ -49,7 +49,8 @@ the specification are still missed at the corners (see the table and `signoff/pe
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
 297868b (62 minutes on 8 cores, 354 CPU minutes). Its circuits and benches are those of this
-commit except the trim's first step (below). The core and the bank are simulated extracted
+commit except the trim's first step (below) and the sign of the base current in the lo bench's
+printed tail current. The core and the bank are simulated extracted
 (capacitance only) in every macro bench;
 the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
 own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
