@@ -445,3 +445,45 @@ coupling capacitors, which divide at 55 and 66 GHz at all three corners with 0.3
 in, pads attached and open. The margins are narrow: the slow corner fails again at 69 GHz and
 the fast corner at 51 GHz. Runs: the divider deck's pads-attached transient at those points,
 then the divider bench at every corner.
+
+Crossings
+=========
+
+The divider misses two crossings
+--------------------------------
+
+`make crossings` (schematic buffer, divider and bias; the range bench there was not run) gave at
+the five crossing corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias t_start
+     - buffer swing, 0.32 to 0.40 V in, 55 and 66 GHz
+     - divider ratio, 55 and 66 GHz, pads attached and open
+   * - ss_85C_1v14
+     - 18.0 ns
+     - 462 to 571 mV
+     - no figure: only 23 whole divided periods after 1.4 ns, 30 needed
+   * - ff_0C_1v26
+     - 13.8 ns
+     - 557 to 681 mV
+     - 1.9996, open 1.9995
+   * - ff_85C_1v14
+     - 15.0 ns
+     - 504 to 616 mV
+     - 1.9995, open 1.9994
+   * - ss_bcs_0C_1v14
+     - 16.6 ns
+     - 466 to 570 mV
+     - 1.9994, open 1.9992
+   * - ff_wcs_85C_1v26
+     - 14.8 ns
+     - 540 to 669 mV
+     - 2.486, open 2.449
+
+Open. The divider's band is narrow (the slow corner fails again at 69 GHz and the fast one at
+51 GHz, see the divider's notes), and the hot slow crossing and the fast crossing with slow
+passives take it out of lock at some of the bench's points. Not analysed further yet.
+
