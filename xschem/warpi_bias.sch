@@ -109,11 +109,11 @@ C {lab_pin.sym} 1620 -430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1580 -400 0 0 {name=l44 lab=pgate}
 C {lab_pin.sym} 1620 -370 0 1 {name=l45 lab=replica}
 C {lab_pin.sym} 1620 -400 0 1 {name=l46 lab=vdd}
-T {3.25 times the pMOS diode: 0.31 mA, the largest that keeps vdd - vbb above 0.18 V at ss_0C_1v14} 1670 -420 0 0 0.2 0.2 {}
+T {3.25 times the pMOS diode: 0.31 mA} 1670 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 -280 0 0 {name=Qreplica model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 -310 0 1 {name=l47 lab=replica}
 C {lab_pin.sym} 1580 -280 0 0 {name=l48 lab=replica}
-C {lab_pin.sym} 1620 -250 0 1 {name=l49 lab=replica_tail}
+C {lab_pin.sym} 1620 -250 0 1 {name=l49 lab=replica_e}
 C {lab_pin.sym} 1620 -280 0 1 {name=l50 lab=vss}
 T {One quarter of a core transistor at a quarter of its current} 1670 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=Mreplica_tail l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -140,6 +140,10 @@ C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=Rvbb w=2e-6 l=2.1e-6 model=rppd body=v
 C {lab_pin.sym} 1600 170 0 0 {name=l61 lab=replica}
 C {lab_pin.sym} 1600 230 0 0 {name=l62 lab=vbb}
 T {300 ohm, damps the core common mode; the base current drops about 1 mV} 1640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 320 0 0 {name=Rreplica_e w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 290 0 0 {name=l200 lab=replica_e}
+C {lab_pin.sym} 1600 350 0 0 {name=l201 lab=replica_tail}
+T {About 360 ohm. Lifts vbb by 0.1 V, so the core's emitters keep that much for the tail at the slow corner} 1640 300 0 0 0.2 0.2 {}
 T {Enable buffer and gated stage} 2400 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=Minv1_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
