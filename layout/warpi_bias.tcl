@@ -30,6 +30,7 @@ array set size {
 set r_vbb {2 2.1}
 set r_set {0.5 5.4}
 set r_deg {1 4.7}
+set r_replica_e {2 2.4}
 set c_rail 73
 set c_replica 32
 set c_det 8
@@ -207,6 +208,8 @@ set y_tap_s2 16.0
 set y_tap_t [expr {2 * $half_rail + 1.6}]
 set y_e [expr {$y_tap_t + 23.2}]
 set y_tap_q [expr {$y_tap_t + 18.5}]
+# Rreplica_e's upper end sits on the emitter strap, l + 0.56 um above its lower one
+set y_replica_tail [expr {$y_e - [lindex $r_replica_e 1] - 0.56}]
 foreach {name tap} {s1 y_tap_s1 s2 y_tap_s2 t y_tap_t} {set y_$name [expr {[set $tap] + 0.82}]}
 
 # ---------------------------------------------------------------- T row
@@ -332,7 +335,7 @@ set x_set [riser Mset_sink 1 [mid Mset_sink] $t(det_s)]
 set x_rep_sink [riser Mrep_sink 1 [mid Mrep_sink] $t(rep)]
 h3 $t(det_s) $x_det_s $x_set
 h3 $t(rep) $x_rep $x_rep_sink
-set x_replica_tail [riser Mreplica_tail 1 [mid Mreplica_tail] $y_e]
+set x_replica_tail [riser Mreplica_tail 1 [mid Mreplica_tail] $y_replica_tail]
 
 # load pair
 lassign [gate Mload_diode] x1 y_load
@@ -416,8 +419,16 @@ proc resistor {name w l x y_low} {
     foreach y_end [list [expr {$y + $head}] [expr {$y - $head}]] {via v2 $x $y_end}
     return [list [expr {$y + $head}] [expr {$y - $head}]]
 }
+
+# emitter resistor beside Qreplica, down to the tail's drain
+lassign $r_replica_e w l
+set x_replica_e [expr {$x_q + 5.1}]
+resistor Rreplica_e $w $l $x_replica_e $y_replica_tail
+h3 $y_e $x_q $x_replica_e
+h3 $y_replica_tail $x_replica_tail $x_replica_e
+
 lassign $r_vbb w l
-set x_vbb [expr {$x_q + 5.1}]
+set x_vbb [expr {$x_replica_e + 3.0}]
 lassign [resistor Rvbb $w $l $x_vbb [expr {$y_e - 1.0}]] y_vbb y_rv
 wire $x_vbb $y_rv $x_vbb $t(replica)
 v4 $x_vbb $y_vbb $y_top
@@ -615,7 +626,7 @@ set y_vdd_run [expr {$y_tap_t - 0.9}]
 vias {v1 v2 v3} $x_vdd_t $y_tap_t
 v4 $x_vdd_t $y_vdd_run $y_vdd_q
 via v3 $x_vdd_t $y_vdd_q
-h3 $y_vdd_q $x_vdd_t $x_pre_vdd
+h3 $y_vdd_q $x_vdd_t [expr {max($x_pre_vdd, $x_Qdet_n + 0.6)}]
 wire $x_vdd_t $y_vdd_run $x_vdd_s $y_tap_s1
 vias {v1 v2} $x_vdd_s $y_tap_s1
 via v3 $x_vdd_t $y_vdd_run
