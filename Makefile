@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench layout crossings amplitude clean
+.PHONY: all build test check sim trim bench layout crossings amplitude mismatch clean
 
 all: build
 
@@ -66,6 +66,24 @@ build/amplitude/%.log: build layout
 	@corner=$$(echo $* | cut -d. -f1); code=$$(echo $* | cut -d. -f2); \
 	signoff sim $(SIGNOFF_CONFIG) lo --corner $$corner --at code=$$code --out build/amplitude/$* >$@ 2>&1; \
 	grep -q "^lo $$corner" $@ || { tail -n 5 $@; echo "no figures from lo at $$corner, code $$code"; exit 1; }
+
+# the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at the slow and
+# fast corners, outside CI: make -j2 mismatch
+MISMATCH_CORNERS := ss_0C_1v14 ff_85C_1v26
+MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),build/mismatch/lo.$(corner).log build/mismatch/trim.$(corner).log)
+
+mismatch: $(MISMATCH_RUNS)
+	@grep -h "^row" $(MISMATCH_RUNS)
+
+build/mismatch/lo.%.log: build layout
+	@mkdir -p build/mismatch
+	signoff sim $(SIGNOFF_CONFIG) lo --corner $* --at code=0,31 --samples 5 -j 5 --out build/mismatch/lo.$* >$@ 2>&1; \
+	grep -q "^lo $*" $@ || { tail -n 5 $@; echo "no figures from lo at $*"; exit 1; }
+
+build/mismatch/trim.%.log: build
+	@mkdir -p build/mismatch
+	signoff sim $(SIGNOFF_CONFIG) trim --corner $* --samples 5 -j 5 --out build/mismatch/trim.$* >$@ 2>&1; \
+	grep -q "^trim $*" $@ || { tail -n 5 $@; echo "no figures from trim at $*"; exit 1; }
 
 # unit tests of the measurement code
 test:

@@ -3,7 +3,9 @@ Warpi range bench: oscillation frequency at codes 0, 16 and 31
 .param code=16
 .include fixture.spice
 
-* enabled from the start
+* Enabled from the start. The amplitude loop overshoots from the operating point, where vtail
+* sits at its limit, and the HBTs' capacitance follows the tail current, so the frequency is read
+* only after the loop has settled.
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
@@ -15,7 +17,7 @@ foreach step 0 16 31
   alterparam code=$step
   reset
   save v(xdut.c_p) v(xdut.c_n)
-  tran 0.1p 3n 0 0.1p
+  tran 0.1p 6n 0 0.1p
   let diff = v(xdut.c_p) - v(xdut.c_n)
   wrdata range_code{$step}.data diff
 end

@@ -228,13 +228,13 @@ capacitance grew about fourfold and the 50 uA diode charges it alone. Fix: the p
 the pMOS diode at 100 uA, twice the width, so every pMOS source keeps its current. The bias
 bench then gave 15.7, 17.1 and 14.4 ns at tt, ss and ff.
 
-Open: the loop starts slowly at ss and overshoots at ff
--------------------------------------------------------
+The loop started slowly at ss and overshoots at ff
+--------------------------------------------------
 
-Open. With en high the five-transistor OTA drives vtail up while the detector still sees no
+With en high the five-transistor OTA drives vtail up while the detector still sees no
 amplitude, so its input pair sits a set drop below the replica, near 0.13 V at ss_0C_1v14, and
 its output cannot rise above about 0.6 V. Code 31 at that corner needs about 0.62 V before the
-core's loop gain passes one, so the oscillation waits for vtail to creep up, and t90 is 3.9 to
+core's loop gain passes one, so the oscillation waits for vtail to creep up, and t90 was 3.9 to
 4.2 ns (row 3 ns). At the fast corner the same ramp runs past the level that the loop settles
 at before the amplitude has grown, and the amplitude overshoots: peak Vce reaches 1.64 V at
 ff_85C_1v26, code 0 (1.80 V at tt_27C_1v20, code 0 once the lighter buffer went in), against
@@ -260,10 +260,69 @@ ff_85C_1v26, code 0 (1.80 V at tt_27C_1v20, code 0 once the lighter buffer went 
      - 3.90 ns
      - 1.72 V
 
-Wider tails help the slow corner only until the clamp takes the fast corner out of the loop's
-hands, and a faster ramp trades one row for the other. The next step is an error amplifier
-whose output reaches vdd - 0.15 V with no amplitude (a folded stage or a second, common-source
-stage with its own compensation), so that the start does not depend on the detector.
+The start at ss is now met through the tail's headroom (next entry). The overshoot at ff is
+still open, and the two-stage amplifier tried there is in the next entry too.
+
+The core's tail ran out of headroom at the slow corner
+------------------------------------------------------
+
+With the extracted core and bank, ss_0C_1v14 code 31 gave a 380.7 mV LO swing (row 400 mV) and a
+4.10 ns start. The loop had run out of tail there: vtail was at 0.85 V and 6.7 mA, but the core's
+emitters sat only 37 mV above ground, so the tail was deep in triode and the collectors swung
+0.23 V against the 0.31 to 0.41 V of the other corners. The emitters follow vbb less the core's
+Vbe, and vbb was the replica HBT's Vbe over a tail in triode. The core runs about 2.6 times the
+replica's current density, so its emitters sat 30 mV below the replica's. Attempts, lo bench at
+ss_0C_1v14 code 31 and ff_85C_1v26 code 0, extracted core and bank with a schematic bias, each
+run once (`signoff sim signoff/warpi.toml lo` in a copy of the project with the netlist edited):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - LO swing, t90 at ss, code 31
+     - peak Vce, divide ratio at ff, code 0
+   * - none (the sign-off run's design)
+     - 380.7 mV, 4.10 ns
+     - 1.83 V, 2.000
+   * - buffer pull-downs 26 um instead of 22 um
+     - 381.1 mV, 4.14 ns
+     - not run
+   * - a second, common-source stage after the OTA (16 um by 0.13 um, 300 uA pMOS load, 0.38 pF
+       Miller capacitor)
+     - no settled amplitude: vtail stayed at vdd, because the first stage could not lift the
+       second stage's gate to its threshold at ss
+     - 1.85 V, 1.974 (the loop squegged)
+   * - the same with the second stage at the load diode's density (6 um by 0.5 um) and 0.1 pF
+     - 488.2 mV, 3.10 ns
+     - 2.02 V, 1.961 (the loop squegged)
+   * - a rppd of about 180 ohm in the replica's emitter
+     - 444.2 mV, 3.02 ns
+     - 1.77 V, 2.000
+   * - the same, about 270 ohm
+     - 447.1 mV, 2.86 ns
+     - 1.75 V, 2.000
+   * - the same, about 360 ohm
+     - 448.2 mV, 2.74 ns
+     - 1.73 V, 2.000
+
+Fix: the 360 ohm rppd (2 by 2.4 um). The replica's emitter now sits 0.1 V above its own tail, so
+vbb and the core's emitters rise by about that much. At ss code 31 the emitters sit at 0.10 V
+and the loop settles at 8.1 mA with vtail at 0.73 V. The largest forward base-collector voltage
+grows from 0.09 to 0.26 V at ss code 31 and to 0.29 V at ff code 0, well short of saturation
+for the HBT. The replica's pMOS source is then near the edge of saturation at 1.14 V, which is
+why the lift stops at about 0.1 V. The two-stage amplifier regulated the slow corner but rang
+at the fast one. It would need its own compensation work, so it was dropped.
+
+The divider slipped in the loop's ring at the slow corner
+---------------------------------------------------------
+
+In the sign-off run, ss_0C_1v14 code 0 read a divide ratio of 2.0078 (row 1.995 to 2.005). The
+ratio window is the last 3 ns of the lo bench's 6 ns enable run. The loop's start-up ring took
+the LO's peak-to-peak difference from 1.39 V at 2 ns down to 0.71 V at 3.0 to 3.5 ns, and the
+divider at 62.75 GHz lost lock there. Its first periods in the window were 38.4, 36.1 and
+33.1 ps against 31.9 ps locked. Fix: the replica's emitter resistor above. The core starts
+earlier and its dip at 3.0 to 3.5 ns is shallower, 0.87 V peak-to-peak, and ss code 0 then reads
+2.0009 and ff code 0 2.0000 (lo bench, one run each).
 
 The common-mode ring sank under the divider's leak
 --------------------------------------------------

@@ -22,7 +22,8 @@ figure stands in ``signoff/pending``.
        so only an ideal bench source could drive it.
      - serious
      - IREF sinks into an nMOS diode (pin near 0.6 V), a pMOS mirror feeds a diode-connected
-       replica, no follower helper. vdd - vbb of at least 0.18 V at ss_0C_1v14.
+       replica, no follower helper. vdd - vbb was 0.18 V at ss_0C_1v14, and is 0.127 V since a
+       360 ohm rppd in the replica's emitter gave the core's tail headroom (bias bench, schematic).
      - bias bench at every corner prints ``vdd_minus_vbb_v`` and ``v_iref_v``, with IREF from a
        kit pMOS source.
    * - DR2

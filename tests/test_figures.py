@@ -87,7 +87,7 @@ def test_lo_main_reports_failure(tmp_path, capsys):
 
 
 def range_folder(folder, table):
-    time = grid(3e-9, step=0.1e-12)
+    time = grid(6e-9, step=0.1e-12)
     for code, frequency in table.items():
         write(folder / f"range_code{code}.data", time, 0.4 * numpy.sin(2 * math.pi * frequency * time))
     return folder
@@ -179,3 +179,14 @@ def test_common_mode_accepts_a_small_steady_differential_part(tmp_path):
 def test_common_mode_missing_waveform_fails(tmp_path):
     with pytest.raises(WaveformError, match="no waveform file"):
         figures.common_mode(tmp_path)
+
+
+def test_range_reads_after_the_loop_settles(tmp_path):
+    time = grid(6e-9, step=0.1e-12)
+    early, late = 57e9, 60e9
+    phase = numpy.where(time < figures.LOOP_SETTLED_S, early * time,
+                        early * figures.LOOP_SETTLED_S + late * (time - figures.LOOP_SETTLED_S))
+    for code in figures.RANGE_CODES:
+        write(tmp_path / f"range_code{code}.data", time, 0.4 * numpy.sin(2 * math.pi * phase))
+    found = figures.range_(tmp_path)
+    assert found["f_code16_ghz"] == pytest.approx(late / 1e9, rel=5e-6)

@@ -19,6 +19,8 @@ EN_BUF_LATE_S = 3e-9
 RANGE_CODES = (0, 16, 31)
 TARGET_HZ = 60e9
 FINAL_S = 1e-9
+# the amplitude loop settles within about 4 ns of a start with en high
+LOOP_SETTLED_S = 4e-9
 RATIO_S = 3e-9
 DIVIDER_PERIODS = 30
 DIVIDER_FROM_S = 1.4e-9
@@ -129,7 +131,7 @@ def range_(folder):
     figures, found = {}, []
     for code in RANGE_CODES:
         time, (diff,) = waveform.read(Path(folder) / f"range_code{code}.data", 1)
-        f = waveform.frequency(time, diff, 1e-9, periods=100)
+        f = waveform.frequency(time, diff, LOOP_SETTLED_S, periods=100)
         figures[f"f_code{code}_ghz"] = f / 1e9
         found.append(f)
     below, step = bracket_step(RANGE_CODES, found)

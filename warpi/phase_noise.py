@@ -20,7 +20,8 @@ PHASES = 16
 CODE = 16
 CHARGE_C = 2e-15
 PULSE_S = 0.4e-12
-SETTLE_S = 1.2e-9
+# injections start once the amplitude loop has settled, because the ISF scales with the amplitude
+SETTLE_S = 4e-9
 AFTER_S = 0.3e-9
 OFFSET_HZ = 1e6
 # phase runs at once; each is one single-threaded ngspice
@@ -99,7 +100,7 @@ def simulate(name, stop, pulse_at=None, frequency=60e9):
 def main():
     try:
         time, diff, density = simulate("pn_reference", SETTLE_S + 2 * AFTER_S)
-        frequency = waveform.frequency(time, diff, SETTLE_S / 2, periods=30)
+        frequency = waveform.frequency(time, diff, SETTLE_S - 0.4e-9, periods=30)
         period = 1 / frequency
         zero = waveform.first_crossing(time, diff, 0.0, SETTLE_S)
         starts = [zero + phase * period / PHASES - PULSE_S / 2 for phase in range(PHASES)]

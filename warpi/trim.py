@@ -7,7 +7,7 @@ that it predicts to be nearer."""
 import sys
 
 from . import waveform
-from .figures import report
+from .figures import LOOP_SETTLED_S, report
 from .ngspice import SimulationError, fixture_deck, run
 
 TARGET_HZ = 60e9
@@ -77,8 +77,8 @@ wrdata {name}.data divided
 """
 
 
-def measure(code, start=1e-9, periods=100):
-    """The tester's reading at one code: twice the divided output's frequency."""
+def measure(code, start=LOOP_SETTLED_S, periods=60):
+    """The tester's reading at one code: twice the divided output's frequency, once the amplitude loop has settled."""
     name = f"trim_code{code}"
     stop = start + (periods + 8) / (TARGET_HZ / 2) * 1.15
     folder = run(name, fixture_deck(f"trim measurement at code {code}", code, DECK.format(stop=f"{stop:.4g}", name=name)))
