@@ -348,6 +348,56 @@ reading, puts nearest 60 GHz. It lands on code 7 at ss and on the same codes as 
 and in the five mismatch samples, whose readings the sign-off run logged. The plan asks for the
 model's slope at code 16 once the model exists.
 
+Three benches read the loop's start-up overshoot
+-----------------------------------------------
+
+The range and phase-noise benches and the trim's readings start with en high, and the
+operating point that ngspice finds there has no amplitude, so the loop's amplifier holds vtail
+at its limit. The core then starts with its largest tail and overshoots. In the lo bench's
+settled run at ff_85C_1v26 code 0 the peak differential collector amplitude was 1.73 V in the
+first 2 ns and 0.83 V after 4 ns. The HBTs' capacitance follows the tail current, so the
+frequency was 65.01 GHz from 1 to 3 ns and 67.10 GHz from 4 to 6 ns. The range bench read 1 to
+3 ns, the trim read the divided output from 1 ns, and the phase-noise bench injected its charge
+at 1.2 ns, where the large amplitude made the ISF look small. Fix: the range bench runs 6 ns and
+reads from 4 ns, each trim reading takes 60 divided periods from 4 ns, and the injections start
+at 4 ns.
+
+Read after the loop had settled, the range was higher at the fast corner, and code 31 missed
+range_bottom (range bench, extracted core and bank, L1 = 31.8 pH):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code 0, 1 to 3 ns
+     - code 0, from 4 ns
+     - code 16, from 4 ns
+     - code 31, 1 to 3 ns
+     - code 31, from 4 ns
+   * - tt_27C_1v20
+     - 64.14 GHz
+     - 64.93 GHz
+     - 60.01 GHz
+     - 56.37 GHz
+     - 56.50 GHz
+   * - ss_0C_1v14
+     - 62.40 GHz
+     - 62.69 GHz
+     - 57.57 GHz
+     - 53.98 GHz
+     - 53.98 GHz
+   * - ff_85C_1v26
+     - 65.29 GHz
+     - 67.12 GHz
+     - 62.48 GHz
+     - 58.40 GHz
+     - 59.11 GHz
+
+Fix: L1 from 31.8 to 32.7 pH, which scales every frequency by 0.986 and leaves about 0.2 GHz
+at each of the three binding ends: code 0 at ss, code 31 at ff and code 16 at tt. The fast
+corner's settled range sits about 4.5 GHz above the slow one's, and the bank's span covers that
+with only about 0.6 GHz to spare, so a wider bank is the next step if the margins must grow.
+
 Drawn cells
 ===========
 

@@ -92,9 +92,10 @@ figure stands in ``signoff/pending``.
    * - Bank wiring
      - Range rows on a drawn core with a schematic bank miss the bank's wiring.
      - serious
-     - Core, bank and bias are drawn, and every macro bench simulates all three extracted
-       (capacitance only). The range was re-centred there: L1 = 31.8 pH, 1.55 by 1.8 um units on
-       a 4 um pitch.
+     - Core, bank and bias are drawn. Every macro bench simulates the core and bank extracted
+       (capacitance only), and the bias is judged extracted in its own configuration. The range
+       was re-centred there on the settled frequencies: L1 = 32.7 pH, 1.55 by 1.8 um units on a
+       4 um pitch.
      - range bench at every corner on the extracted core and bank (the range rows), and the
        bank's own configuration (``bank_capacitance_ratio``).
    * - Common mode
