@@ -17,8 +17,9 @@ Creplica replica 0 1.5p
 Rvbb replica vbb 300
 
 * Everything the macro hangs on the collectors at code 16 (bank, buffer, divider and detector) as
-* one 85 fF cap_cmim, sized so that the extracted core runs where the macro's range bench puts
-* code 16 at typical (59.55 GHz, extracted core and bank, L1 = 31.8 pH).
+* one 85 fF cap_cmim, sized with L1 = 31.8 pH so that the extracted core ran where the macro's
+* range bench then put code 16 at typical (59.55 GHz). With L1 = 32.7 pH the core here runs at
+* 58.73 GHz, about 0.4 GHz under the macro's settled code 16.
 XCbank c_p c_n cap_cmim w=7.26e-6 l=7.26e-6 m=1
 
 Xtransformer c_p c_n b_p b_n vdd vbb warpi_transformer
