@@ -17,8 +17,8 @@ CODES = range(32)
 # The tester knows only the typical part. Until the model exists, its code table is the
 # straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
 # --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider,
-# L1 = 31.8 pH, 1.55 x 1.8 um bank units on a 4 um pitch).
-TYPICAL_F_HZ = {0: 64.1461e9, 16: 59.5537e9, 31: 56.1977e9}
+# L1 = 32.7 pH, 1.55 x 1.8 um bank units on a 4 um pitch, read after the loop has settled).
+TYPICAL_F_HZ = {0: 64.0584e9, 16: 59.1924e9, 31: 55.7340e9}
 
 
 def typical_line():

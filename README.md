@@ -115,6 +115,8 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing |
 | `make layout` | draws the core, bank and bias into build/layout/ |
 | `make -j4 crossings` | each block's shortest bench at the five crossing corners, outside CI |
+| `make -j2 mismatch` | the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at ss_0C_1v14 and ff_85C_1v26, outside CI |
+| `make -j4 amplitude` | the lo bench's core figures at codes 0, 8, 16, 24 and 31 at three corners, outside CI |
 | `make test` | the unit tests of the measurement code |
 
 CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
@@ -125,11 +127,11 @@ CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
 | Bench | Deck | Figures |
 | --- | --- | --- |
 | lo | whole macro, noise-seeded: a settled run with en high from the start, then a run from en, 6 ns each at 0.2 ps | t90_ns (against the settled swing), swing_mv (settled), vce_peak_v, power_mw, divide_ratio, and the design review's figures: each collector's amplitude, the emitter's DC level, the tail current, the buffer transfer, vtail, en_buf's sag |
-| range | codes 0, 16 and 31 from a small kick, 3 ns at 0.1 ps | f_code0_ghz, f_code16_ghz, f_code31_ghz, step_near_60ghz_mhz |
-| trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro | error_mhz, code, first_step_code |
+| range | codes 0, 16 and 31 from a small kick, 6 ns at 0.1 ps, read from 4 ns once the amplitude loop has settled | f_code0_ghz, f_code16_ghz, f_code31_ghz, step_near_60ghz_mhz |
+| trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro, each reading 60 divided periods from 4 ns | error_mhz, code, first_step_code |
 | loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after |
 | transformer | the transformer model alone, AC at 60 GHz | q_l1, q_l2 at the corner's temperature |
-| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases with .noise | pn_1mhz_dbc (an estimate) |
+| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, with .noise | pn_1mhz_dbc (an estimate) |
 | bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
 | common_mode | equal 10 fC kick at both collectors, differential mode held at rest, so the loop holds the tail at its largest | cm_ratio, vtail_v |
 | divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
