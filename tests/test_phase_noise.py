@@ -62,3 +62,34 @@ def test_estimate_doubled_noise_adds_six_db():
 def test_sensitivity_refuses_zero_charge():
     with pytest.raises(ValueError):
         phase_noise.sensitivity([0.1], 0.0)
+
+
+def fake_simulations(monkeypatch, fail_once=(), fail_always=()):
+    """simulate() replaced by an ideal tank whose phase steps by a known amount at each injection."""
+    calls = []
+
+    def simulate(name, stop, pulse_at=None, frequency=F0):
+        calls.append(name)
+        if any(name == f"pn_phase{phase:02d}" for phase in fail_once) or \
+                any(name.startswith(f"pn_phase{phase:02d}") for phase in fail_always):
+            raise phase_noise.SimulationError(f"ngspice failed on {name}: Timestep too small")
+        time = grid(stop, step=0.1e-12)
+        step = 0.0 if pulse_at is None else 0.02 * math.cos(2 * math.pi * F0 * pulse_at)
+        phase = 2 * math.pi * F0 * time + numpy.where(time > (pulse_at or stop), step, 0.0)
+        return time, 0.5 * numpy.sin(phase), 50e-12
+
+    monkeypatch.setattr(phase_noise, "simulate", simulate)
+    return calls
+
+
+def test_a_phase_stopped_by_the_timestep_is_run_once_more(monkeypatch, capsys):
+    calls = fake_simulations(monkeypatch, fail_once=(5,))
+    assert phase_noise.main() == 0
+    assert "pn_phase05_retry" in calls
+    assert "pn_1mhz_dbc" in capsys.readouterr().out
+
+
+def test_a_phase_that_fails_twice_fails_the_bench(monkeypatch, capsys):
+    fake_simulations(monkeypatch, fail_always=(5,))
+    assert phase_noise.main() == 1
+    assert "pn_phase05_retry" in capsys.readouterr().err

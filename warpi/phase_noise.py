@@ -23,6 +23,7 @@ PULSE_S = 0.4e-12
 # injections start once the amplitude loop has settled, because the ISF scales with the amplitude
 SETTLE_S = 4e-9
 AFTER_S = 0.3e-9
+RETRY_SHIFT_S = 0.05e-12
 OFFSET_HZ = 1e6
 # phase runs at once; each is one single-threaded ngspice
 WORKERS = 4
@@ -107,12 +108,22 @@ def main():
 
         def perturbed(phase):
             at = starts[phase]
-            return simulate(f"pn_phase{phase:02d}", at + AFTER_S + 0.1e-9, at, frequency)
+            name = f"pn_phase{phase:02d}"
+            try:
+                return at, simulate(name, at + AFTER_S + 0.1e-9, at, frequency)
+            except SimulationError as error:
+                # A pulse edge that lands on a detector HBT's turn-on can stop ngspice with
+                # "Timestep too small"; the same phase 0.05 ps later runs, and the step is
+                # taken at the time actually used.
+                if "Timestep too small" not in str(error):
+                    raise
+                at += RETRY_SHIFT_S
+                return at, simulate(name + "_retry", at + AFTER_S + 0.1e-9, at, frequency)
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = list(pool.map(perturbed, range(PHASES)))
         steps = [phase_step((time, diff), (pert_time, pert_diff), at + AFTER_S / 2, period)
-                 for at, (pert_time, pert_diff, _) in zip(starts, runs)]
+                 for at, (pert_time, pert_diff, _) in runs]
     except (SimulationError, waveform.WaveformError) as error:
         print(f"error: phase_noise: {error}", file=sys.stderr)
         return 1
