@@ -398,6 +398,20 @@ at each of the three binding ends: code 0 at ss, code 31 at ff and code 16 at tt
 corner's settled range sits about 4.5 GHz above the slow one's, and the bank's span covers that
 with only about 0.6 GHz to spare, so a wider bank is the next step if the margins must grow.
 
+With L1 = 32.7 pH the range bench gave 64.06, 59.19 and 55.73 GHz at tt, code 0 at 61.85 GHz at
+ss and code 31 at 58.31 GHz at ff (one run per corner).
+
+The phase-noise estimate lost most of its margin once the injections came after the overshoot.
+The sign-off run had given -91.72, -91.91 and -91.45 dBc/Hz at tt, ss and ff. Injected at 4 ns,
+ss_0C_1v14 gives -86.16 and ff_85C_1v26 -84.14 dBc/Hz against the -84 row (signoff sim of the
+phase_noise bench, one run each). The stretch row is no longer met. The noise density in the
+estimate is still taken from .noise at the operating point, where vtail sits at its limit with
+no amplitude, so it belongs to a larger tail current than the settled one.
+
+At 4 ns several injections stopped ngspice with "Timestep too small" at the pulse's edge, in a
+detector HBT (phase 5 at ff, phase 4 at tt). The same phase 0.05 ps later ran. Fix: the bench
+reruns such a phase once, shifted by 0.05 ps, and takes its step at the time actually used.
+
 Drawn cells
 ===========
 

@@ -8,9 +8,10 @@ switched-capacitor bank trims it to 60.00 GHz in production, an emitter-follower
 mixer's LO port, and a CML divide-by-2 gives the tester a 30 GHz output.
 
 An amplitude loop in the bias block holds the core's collector swing near 0.35 V single-ended at
-every code and corner by setting the core's tail current. The core and the bank are drawn in
-Magic and every macro bench simulates them extracted; the bias block is being drawn. Some rows of
-the specification are still missed at the corners (see the table and `signoff/pending`).
+every code and corner by setting the core's tail current. The core, the bank and the bias are
+drawn in Magic. Every macro bench simulates the core and bank extracted, and the bias is signed
+off extracted in its own configuration. Some rows of the specification are still missed at the
+corners (see the table and `signoff/pending`).
 
 ```
                  vdd                         vbb
