@@ -610,3 +610,50 @@ Open. The divider's band is narrow (the slow corner fails again at 69 GHz and th
 51 GHz, see the divider's notes), and the hot slow crossing and the fast crossing with slow
 passives take it out of lock at some of the bench's points. Not analysed further yet.
 
+Mismatch
+========
+
+The divider slipped in one mismatch sample at the slow corner
+-------------------------------------------------------------
+
+The lo bench ran at codes 0 and 31 with five fixed-seed mismatch samples and the nominal part at
+ss_0C_1v14 and ff_85C_1v26, the lo half of `make mismatch` (`signoff sim signoff/warpi.toml lo
+--corner CORNER --at code=0,31 --samples 5`, extracted core and bank, L1 = 32.7 pH, the
+replica's 360 ohm emitter resistor). Worst figures over the six runs at each point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - t90
+     - LO swing
+     - peak Vce
+     - divide ratio
+   * - ss_0C_1v14, 0
+     - 1.82 ns
+     - 430 mV
+     - 1.60 V
+     - 2.0227 (sample 2), the others 1.9967 to 1.9998
+   * - ss_0C_1v14, 31
+     - 2.83 ns
+     - 424 mV
+     - 1.42 V
+     - 2.0000 to 2.0002
+   * - ff_85C_1v26, 0
+     - 0.99 ns
+     - 646 mV
+     - 1.74 V (row 1.5 V, pending)
+     - 1.9998 to 1.9999
+   * - ff_85C_1v26, 31
+     - 1.05 ns
+     - 591 mV
+     - 1.64 V (row 1.5 V, pending)
+     - 1.9999 to 2.0000
+
+Open. Sample 2 at ss code 0 misses the divide row. As in the nominal part before the replica's
+emitter resistor, the divider at 61.8 GHz slips in the loop's start-up ring. Its divided periods
+stretch to 43.9 and 42.1 ps between 3.0 and 3.3 ns, where the LO dips to 0.87 V peak-to-peak,
+and run at 32.3 ps after that, but the ratio window (the last 3 ns of the 6 ns run) takes them in. It stays a listed
+miss in ``signoff/pending``. The trim half of `make mismatch` was started and stopped after
+about 35 minutes so that the sign-off run had the cores, so no trim figure at these corners
+exists yet.

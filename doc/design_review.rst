@@ -153,8 +153,8 @@ figure stands in ``signoff/pending``.
      - A larger tail lowers the emitters and raises peak Vce at ff; the start-up overshoot adds.
      - serious
      - Set amplitude near 0.35 V single-ended; start clamp instead of a kick at enable.
-     - Open: the settled peak Vce at ff_85C_1v26 is 1.45 to 1.46 V, but the start-up overshoot
-       reaches 1.64 V at code 0 (lo bench, vce_peak pending with its attempts).
+     - Open: settled, the peak Vce at ff_85C_1v26 is about 1.5 V, but the start-up overshoot
+       reaches 1.73 V at code 0 (lo bench, vce_peak pending with its attempts).
    * - DR16
      - A pull-down coupled from a collector detunes and damps the tank.
      - serious
