@@ -49,33 +49,35 @@ corners (see the table and `signoff/pending`).
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-297868b (62 minutes on 8 cores, 354 CPU minutes). Its circuits and benches are those of this
-commit except the trim's first step (below) and the sign of the base current in the lo bench's
-printed tail current. The core and the bank are simulated extracted
-(capacitance only) in every macro bench;
-the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
-own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
-against the specification's limit.
+f632912 (107 minutes on 8 cores, 708 CPU minutes, exit 0). Its circuits and benches are those of
+this commit, which adds only documents and pending rows. The core and the bank are simulated
+extracted (capacitance only) in every macro bench; the bias, buffer and divider are schematics
+there, and the drawn bias is judged extracted in its own configuration. The lo and loop rows
+take the worse of codes 0 and 31. "met" and "missed" are against the specification's limit.
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 |
 | --- | --- | --- | --- | --- |
-| range_top | at least 61.5 GHz | 64.14 met | 62.4 met | 65.29 met |
-| range_bottom | at most 58.5 GHz | 56.37 met | 53.98 met | 58.4 met |
-| centre_typical | 59 to 61 GHz at tt | 59.67 met |  |  |
-| trim_error | within 200 MHz | +87.19 met | +271.8 missed; -43.97 met with the new first step (see below) | +31.71 met |
-| trim_error_mismatch | within 200 MHz, 5 samples at tt | -81.3 to 115.3 met |  |  |
-| phase_noise | at most -84 dBc/Hz (estimate) | -91.72 met | -91.91 met | -91.45 met |
-| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -91.72 met |  |  |
-| startup | at most 3 ns | 1.168 to 1.77 met | 1.817 to 4.1 missed | 0.8751 to 1.113 met |
-| lo_swing | at least 400 mV | 520.1 to 562.7 met | 380.7 to 457.1 missed | 588.8 to 649.1 met |
-| vce_peak | at most 1.5 V at ff |  |  | 1.662 to 1.826 missed |
-| power | at most 32 mW at tt | 22.94 to 27.54 met |  |  |
-| divides | 1.995 to 2.005 | 2 to 2 met | 2.002 to 2.008 missed | 2 to 2 met |
-| bias_startup | at most 20 ns | 15.67 to 15.72 met | 17.07 to 17.14 met | 14.29 to 14.35 met |
-| amplitude_loop_stability | at most 20 % | 9.539 to 10.62 met | 10.33 to 12.5 met | 11.7 to 12.35 met |
-| common_mode_decays | below 1 (own row) | 0.001396 to 0.001433 met | 1.317e-06 to 1.363e-06 met | 0.00116 to 0.001256 met |
+| range_top | at least 61.5 GHz | 64.06 met | 61.85 met | 66.21 met |
+| range_bottom | at most 58.5 GHz | 55.73 met | 53.26 met | 58.31 met |
+| centre_typical | 59 to 61 GHz at tt | 59.19 met |  |  |
+| trim_error | within 200 MHz | +16.06 met | +175.6 met | +30.81 met |
+| trim_error_mismatch | within 200 MHz, 5 samples at tt | -120.8 to +135.6 met |  |  |
+| phase_noise | at most -84 dBc/Hz (estimate) | -85.24 met | -86.16 met | -84.14 met |
+| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -85.24 missed |  |  |
+| startup | at most 3 ns | 1.109 to 1.356 met | 1.694 to 2.638 met | 0.892 to 0.982 met |
+| lo_swing | at least 400 mV | 532.8 to 570.6 met | 451.3 to 457.1 met | 602.0 to 657.6 met |
+| vce_peak | at most 1.5 V at ff |  |  | 1.625 to 1.733 missed |
+| power | at most 32 mW at tt | 23.05 to 27.61 met |  |  |
+| divides | 1.995 to 2.005 | 2.000 met | 1.999 to 2.000 met | 2.000 met |
+| bias_startup | at most 20 ns | 17.80 to 17.86 met | 18.68 to 18.72 met | 16.87 to 16.95 met |
+| amplitude_loop_stability | at most 20 % | 10.10 to 10.72 met | 10.53 to 11.68 met | 11.42 to 12.17 met |
+| common_mode_decays | below 1 (own row) | 0.0017 met | 3.1e-06 met | 0.0014 met |
 | model_agreement | at most 0.3 % | not built | not built | not built |
 | drift_stretch | within 300 MHz, stretch | not built | | |
+
+Trim at ss_0C_1v14 has the least margin. Its first step, from the typical code table scaled by
+the code-16 reading, went to code 4, and its one move to code 5 (60.18 GHz), while code 6 would
+have been nearer. The model's code slope, once it exists, is meant to give that first step.
 
 The drawn cells, each signed off in its own configuration (DRC, LVS and one row on the extracted
 cell, at the three corners):
@@ -89,14 +91,7 @@ cell, at the three corners):
 Their pictures, made by layout/png.py from the built layouts, are doc/warpi_core.png,
 doc/warpi_bank.png and doc/warpi_bias.png.
 
-In that run trim at ss_0C_1v14 ended at +271.8 MHz, because its first step, by the typical
-part's average code slope, landed two codes past the best one. The first step now takes the code
-that the typical code table (a straight line through 1/f^2 of the typical range run on the
-extracted core and bank), scaled by the code-16 reading, puts nearest 60 GHz, because the model
-that should give the slope is not built. Rerun alone at ss_0C_1v14 it gives -43.97 MHz at code 8, after a first step to code 7
-(`signoff sim signoff/warpi.toml trim --corner ss_0C_1v14 --samples 0`, extracted core and bank). At tt,
-ff and in the five mismatch samples the new first step picks the same codes as the sign-off run
-did, whose readings it logged, so those figures stand; they were not rerun. The divider and buffer decks
+The divider and buffer decks
 are design benches that no row uses, so the sign-off run leaves them out;
 `make bench BENCH=divider CORNER=...` runs them. The crossings of the specification's ranges, the
 amplitude table and the mismatch runs are make targets outside CI; what of them has been run is
