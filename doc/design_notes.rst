@@ -610,6 +610,38 @@ Open. The divider's band is narrow (the slow corner fails again at 69 GHz and th
 51 GHz, see the divider's notes), and the hot slow crossing and the fast crossing with slow
 passives take it out of lock at some of the bench's points. Not analysed further yet.
 
+The range misses four of the five crossings
+-------------------------------------------
+
+The range half of `make crossings` (the range bench, extracted core and bank, L1 = 32.7 pH, read
+from 4 ns) gave, code 0 and code 31 in GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code 0 (row at least 61.5)
+     - code 31 (row at most 58.5)
+   * - ss_85C_1v14
+     - 60.94, missed
+     - 52.49
+   * - ff_0C_1v26
+     - 66.88
+     - 58.88, missed
+   * - ff_85C_1v14
+     - 65.98
+     - 58.26
+   * - ss_bcs_0C_1v14
+     - 66.58
+     - 58.97, missed
+   * - ff_wcs_85C_1v26
+     - 61.16, missed
+     - 52.25
+
+Open. The passives' corner moves the range more than the transistors' does, and the bank's span
+leaves only about 0.6 GHz over the three sign-off corners (see above), so a wider bank is needed
+before the crossings can hold. These cases are listed in ``signoff/pending``.
+
 Mismatch
 ========
 
