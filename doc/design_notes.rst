@@ -575,8 +575,8 @@ Crossings
 The divider misses two crossings
 --------------------------------
 
-`make crossings` (schematic buffer, divider and bias; the range bench there was not run) gave at
-the five crossing corners:
+`make crossings` (schematic buffer, divider and bias; the range bench is in the next entry) gave
+at the five crossing corners:
 
 .. list-table::
    :header-rows: 1
