@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy
 
 from . import waveform
+from .figures import LOOP_SETTLED_S
 from .ngspice import SimulationError, fixture_deck, run
 
 PHASES = 16
@@ -21,7 +22,7 @@ CODE = 16
 CHARGE_C = 2e-15
 PULSE_S = 0.4e-12
 # injections start once the amplitude loop has settled, because the ISF scales with the amplitude
-SETTLE_S = 4e-9
+SETTLE_S = LOOP_SETTLED_S
 AFTER_S = 0.3e-9
 RETRY_SHIFT_S = 0.05e-12
 OFFSET_HZ = 1e6
