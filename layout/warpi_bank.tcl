@@ -84,6 +84,22 @@ foreach x {0.9 2.19 3.21} {
 }
 rect m2 0.8 -1.08 3.48 -0.78
 
+# the m2 tabs under Cn and the stacks from a and b up to the MIM bottom plates (Metal5),
+# the same in a unit and in a dummy
+proc plate_taps {} {
+    global x_a x_b y_cp y_cn
+    rect m2 0.12 -5.99 0.93 -5.59
+    rect m2 2.67 -5.99 3.48 -5.59
+    rect m5 0.115 [expr {$y_cp - 1.55}] 0.45 [expr {$y_cp - 1.0}]
+    via v3 $x_a [expr {$y_cp - 1.3}]
+    via v4 $x_a [expr {$y_cp - 1.3}]
+    rect m4 0.12 [expr {$y_cp - 1.66}] 0.32 [expr {$y_cp - 0.94}]
+    rect m5 3.15 [expr {$y_cn + 1.0}] 3.485 [expr {$y_cn + 1.55}]
+    via v3 $x_b [expr {$y_cn + 1.3}]
+    via v4 $x_b [expr {$y_cn + 1.3}]
+    rect m4 3.28 [expr {$y_cn + 0.94}] 3.48 [expr {$y_cn + 1.66}]
+}
+
 # a and b run down the unit's edges, clear of the other plate, and tap their plates
 # through tabs 0.81 um from the MIM
 set x_a 0.22
@@ -94,16 +110,7 @@ foreach x [list $x_a $x_b] {
     rect m3 [expr {$x - 0.1}] -5.99 [expr {$x + 0.1}] [expr {$y_cp - 1.15}]
     via v2 $x -5.79
 }
-rect m2 0.12 -5.99 0.93 -5.59
-rect m2 2.67 -5.99 3.48 -5.59
-rect m5 0.115 [expr {$y_cp - 1.55}] 0.45 [expr {$y_cp - 1.0}]
-via v3 $x_a [expr {$y_cp - 1.3}]
-via v4 $x_a [expr {$y_cp - 1.3}]
-rect m4 0.12 [expr {$y_cp - 1.66}] 0.32 [expr {$y_cp - 0.94}]
-rect m5 3.15 [expr {$y_cn + 1.0}] 3.485 [expr {$y_cn + 1.55}]
-via v3 $x_b [expr {$y_cn + 1.3}]
-via v4 $x_b [expr {$y_cn + 1.3}]
-rect m4 3.28 [expr {$y_cn + 0.94}] 3.48 [expr {$y_cn + 1.66}]
+plate_taps
 
 # off end of both resistors
 rect m2 0.57 -26.455 3.03 -26.085
@@ -132,18 +139,9 @@ foreach x [list $x_a $x_b] {
     rect m2 [expr {$x - 0.1}] -1.69 [expr {$x + 0.1}] -0.97
     via v2 $x -5.79
 }
-rect m2 0.12 -5.99 0.93 -5.59
-rect m2 2.67 -5.99 3.48 -5.59
 rect m2 0.12 -26.455 3.03 -26.085
 via v2 $x_a -26.27
-rect m5 0.115 [expr {$y_cp - 1.55}] 0.45 [expr {$y_cp - 1.0}]
-via v3 $x_a [expr {$y_cp - 1.3}]
-via v4 $x_a [expr {$y_cp - 1.3}]
-rect m4 0.12 [expr {$y_cp - 1.66}] 0.32 [expr {$y_cp - 0.94}]
-rect m5 3.15 [expr {$y_cn + 1.0}] 3.485 [expr {$y_cn + 1.55}]
-via v3 $x_b [expr {$y_cn + 1.3}]
-via v4 $x_b [expr {$y_cn + 1.3}]
-rect m4 3.28 [expr {$y_cn + 0.94}] 3.48 [expr {$y_cn + 1.66}]
+plate_taps
 
 # top plates to their bottom plates through TopVia1, 1.17 um clear of the MIM contact
 foreach {y_mim sign} [list $y_mim_p 1 $y_mim_n -1] {
