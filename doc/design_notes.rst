@@ -349,7 +349,7 @@ and in the five mismatch samples, whose readings the sign-off run logged. The pl
 model's slope at code 16 once the model exists.
 
 Three benches read the loop's start-up overshoot
------------------------------------------------
+------------------------------------------------
 
 The range and phase-noise benches and the trim's readings start with en high, and the
 operating point that ngspice finds there has no amplitude, so the loop's amplifier holds vtail
@@ -411,6 +411,206 @@ no amplitude, so it belongs to a larger tail current than the settled one.
 At 4 ns several injections stopped ngspice with "Timestep too small" at the pulse's edge, in a
 detector HBT (phase 5 at ff, phase 4 at tt). The same phase 0.05 ps later ran. Fix: the bench
 reruns such a phase once, shifted by 0.05 ps, and takes its step at the time actually used.
+
+The amplitude over codes and corners
+-----------------------------------
+
+Record, not a failure. `make amplitude` ran the lo bench (``signoff sim signoff/warpi.toml lo
+--corner CORNER --at code=CODE``, extracted core and bank, bias, buffer and divider as schematics,
+L1 = 32.7 pH, the replica's 360 ohm emitter resistor) at codes 0, 8, 16, 24 and 31 at three
+corners, one run each, on commit 3fd7179. The table below is the output of
+``python3 -m warpi.amplitude build/amplitude``. c_p and c_n are each collector's settled
+amplitude, emitter the common emitter's DC level, tail the core's tail current, all from the
+settled run; t90 and peak Vce come from the run from enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - c_p (mV)
+     - c_n (mV)
+     - emitter (V)
+     - tail (mA)
+     - vtail (V)
+     - buffer transfer
+     - LO swing (mV)
+     - t90 (ns)
+     - peak Vce (V)
+   * - ff_85C_1v26
+     - 0
+     - 415
+     - 414
+     - 0.289
+     - 2.96
+     - 0.444
+     - 0.80
+     - 658
+     - 0.89
+     - 1.733
+   * - ff_85C_1v26
+     - 8
+     - 381
+     - 380
+     - 0.259
+     - 4.14
+     - 0.477
+     - 0.83
+     - 629
+     - 0.88
+     - 1.709
+   * - ff_85C_1v26
+     - 16
+     - 363
+     - 363
+     - 0.237
+     - 5.29
+     - 0.503
+     - 0.85
+     - 613
+     - 0.90
+     - 1.658
+   * - ff_85C_1v26
+     - 24
+     - 355
+     - 355
+     - 0.224
+     - 6.17
+     - 0.522
+     - 0.86
+     - 606
+     - 0.94
+     - 1.642
+   * - ff_85C_1v26
+     - 31
+     - 350
+     - 350
+     - 0.214
+     - 6.93
+     - 0.537
+     - 0.86
+     - 602
+     - 0.98
+     - 1.625
+   * - ss_0C_1v14
+     - 0
+     - 317
+     - 316
+     - 0.198
+     - 2.67
+     - 0.597
+     - 0.72
+     - 457
+     - 1.69
+     - 1.574
+   * - ss_0C_1v14
+     - 8
+     - 305
+     - 305
+     - 0.165
+     - 4.22
+     - 0.637
+     - 0.74
+     - 452
+     - 1.88
+     - 1.501
+   * - ss_0C_1v14
+     - 16
+     - 299
+     - 299
+     - 0.138
+     - 5.75
+     - 0.672
+     - 0.76
+     - 451
+     - 2.08
+     - 1.432
+   * - ss_0C_1v14
+     - 24
+     - 296
+     - 296
+     - 0.120
+     - 6.93
+     - 0.701
+     - 0.77
+     - 452
+     - 2.37
+     - 1.425
+   * - ss_0C_1v14
+     - 31
+     - 293
+     - 293
+     - 0.105
+     - 7.94
+     - 0.727
+     - 0.77
+     - 451
+     - 2.64
+     - 1.413
+   * - tt_27C_1v20
+     - 0
+     - 380
+     - 379
+     - 0.248
+     - 2.74
+     - 0.528
+     - 0.75
+     - 571
+     - 1.11
+     - 1.713
+   * - tt_27C_1v20
+     - 8
+     - 345
+     - 345
+     - 0.218
+     - 3.94
+     - 0.561
+     - 0.79
+     - 545
+     - 1.14
+     - 1.633
+   * - tt_27C_1v20
+     - 16
+     - 332
+     - 332
+     - 0.195
+     - 5.15
+     - 0.589
+     - 0.81
+     - 536
+     - 1.22
+     - 1.598
+   * - tt_27C_1v20
+     - 24
+     - 327
+     - 327
+     - 0.180
+     - 6.08
+     - 0.608
+     - 0.82
+     - 534
+     - 1.32
+     - 1.581
+   * - tt_27C_1v20
+     - 31
+     - 324
+     - 324
+     - 0.169
+     - 6.90
+     - 0.624
+     - 0.83
+     - 533
+     - 1.36
+     - 1.545
+
+The loop holds the collector amplitude within 293 to 415 mV over every code and corner, against
+6 mV to 0.505 V with the fixed tail it replaced. It is largest at code 0 at every corner; the
+cause was not analysed (the detector's response at 64 against 56 GHz is one candidate). The worst
+entries: peak Vce 1.733 V at ff_85C_1v26 code 0 (row 1.5 V at that corner, pending); the lowest
+LO swing 451 mV at ss_0C_1v14 codes 16 and 31 (row 400 mV); the slowest start 2.64 ns at
+ss_0C_1v14 code 31 (row 3 ns); the lowest emitter level 0.105 V at ss_0C_1v14 code 31, where the
+tail takes 7.94 mA. Power at ff_85C_1v26 reaches 33.05 mW at code 31; the power row holds at
+typical only, where it is 23.05 to 27.61 mW.
 
 Drawn cells
 ===========
@@ -686,6 +886,32 @@ Open. Sample 2 at ss code 0 misses the divide row. As in the nominal part before
 emitter resistor, the divider at 61.8 GHz slips in the loop's start-up ring. Its divided periods
 stretch to 43.9 and 42.1 ps between 3.0 and 3.3 ns, where the LO dips to 0.87 V peak-to-peak,
 and run at 32.3 ps after that, but the ratio window (the last 3 ns of the 6 ns run) takes them in. It stays a listed
-miss in ``signoff/pending``. The trim half of `make mismatch` was started and stopped after
-about 35 minutes so that the sign-off run had the cores, so no trim figure at these corners
-exists yet.
+miss in ``signoff/pending``.
+
+The trim held in mismatch at both corners
+-----------------------------------------
+
+Record, not a failure. The trim half of `make mismatch` (``signoff sim signoff/warpi.toml trim
+--corner CORNER --samples 5``, extracted core and bank, on commit 3fd7179) ran the production
+procedure on the nominal part and five fixed-seed mismatch samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nominal part
+     - five samples
+     - final codes
+   * - ss_0C_1v14
+     - +175.58 MHz, code 5
+     - -19.35 to +173.46 MHz
+     - 5 and 6
+   * - ff_85C_1v26
+     - +30.81 MHz, code 23
+     - -93.57 to +38.48 MHz
+     - 23 and 24
+
+Every sample is within the ±200 MHz row. The slow corner keeps the thin margin of its nominal
+part (see "Trim landed two codes off at the slow corner"): its first step lands at code 4 or 5
+and the one-code move stops on the side above 60 GHz. The model's code slope, which the
+procedure is to take its step from, is not built yet.

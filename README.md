@@ -94,8 +94,8 @@ doc/warpi_bank.png and doc/warpi_bias.png.
 The divider and buffer decks
 are design benches that no row uses, so the sign-off run leaves them out;
 `make bench BENCH=divider CORNER=...` runs them. The crossings of the specification's ranges, the
-amplitude table and the mismatch runs are make targets outside CI; what of them has been run is
-in `signoff/pending` and the design notes.
+amplitude table and the mismatch runs are make targets outside CI. Each has been run once; the
+figures, misses too, are in the design notes, and the misses stand in `signoff/pending`.
 
 ## Use
 
