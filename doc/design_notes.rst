@@ -413,7 +413,7 @@ detector HBT (phase 5 at ff, phase 4 at tt). The same phase 0.05 ps later ran. F
 reruns such a phase once, shifted by 0.05 ps, and takes its step at the time actually used.
 
 The amplitude over codes and corners
------------------------------------
+------------------------------------
 
 Record, not a failure. `make amplitude` ran the lo bench (``signoff sim signoff/warpi.toml lo
 --corner CORNER --at code=CODE``, extracted core and bank, bias, buffer and divider as schematics,
