@@ -49,11 +49,12 @@ corners (see the table and `signoff/pending`).
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-f632912 (107 minutes on 8 cores, 708 CPU minutes, exit 0). Its circuits and benches are those of
-this commit, which adds only documents and pending rows. The core and the bank are simulated
-extracted (capacitance only) in every macro bench; the bias, buffer and divider are schematics
-there, and the drawn bias is judged extracted in its own configuration. The lo and loop rows
-take the worse of codes 0 and 31. "met" and "missed" are against the specification's limit.
+8dbc323 (69 minutes on 8 cores, 527 CPU minutes, exit 0). Its circuits and benches are those of
+this commit, which adds only documents; the run gave the same figures as the one before it, on
+f632912. The core and the bank are simulated extracted (capacitance only) in every macro bench;
+the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
+own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
+against the specification's limit.
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 |
 | --- | --- | --- | --- | --- |
@@ -78,6 +79,9 @@ take the worse of codes 0 and 31. "met" and "missed" are against the specificati
 Trim at ss_0C_1v14 has the least margin. Its first step, from the typical code table scaled by
 the code-16 reading, went to code 4, and its one move to code 5 (60.18 GHz), while code 6 would
 have been nearer. The model's code slope, once it exists, is meant to give that first step.
+The same trim in five fixed-seed mismatch samples, run once outside CI (the trim half of
+`make mismatch`), lands within -19.35 to +173.46 MHz at ss_0C_1v14 and -93.57 to +38.48 MHz at
+ff_85C_1v26 (extracted core and bank; the design notes, Mismatch, hold the runs).
 
 The drawn cells, each signed off in its own configuration (DRC, LVS and one row on the extracted
 cell, at the three corners):
