@@ -912,6 +912,6 @@ procedure on the nominal part and five fixed-seed mismatch samples at each corne
      - 23 and 24
 
 Every sample is within the ±200 MHz row. The slow corner keeps the thin margin of its nominal
-part (see "Trim landed two codes off at the slow corner"): its first step lands at code 4 or 5
-and the one-code move stops on the side above 60 GHz. The model's code slope, which the
-procedure is to take its step from, is not built yet.
+part (see "Trim landed two codes off at the slow corner"): its worst sample, +173.46 MHz, is
+27 MHz inside the row, and one sample lands below 60 GHz (-19.35 MHz). The model's code slope,
+which the procedure is to take its step from, is not built yet.
