@@ -83,8 +83,8 @@ The same trim in five fixed-seed mismatch samples, run once outside CI (the trim
 `make mismatch`), lands within -19.35 to +173.46 MHz at ss_0C_1v14 and -93.57 to +38.48 MHz at
 ff_85C_1v26 (extracted core and bank; the design notes, Mismatch, hold the runs).
 
-The drawn cells, each signed off in its own configuration (DRC, LVS and one row on the extracted
-cell, at the three corners):
+The drawn cells, each signed off in its own configuration in the same run (DRC, LVS and one row
+on the extracted cell, at the three corners); the areas are those of the layouts that run built:
 
 | Cell | Area | Own row (extracted) |
 | --- | --- | --- |
