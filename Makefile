@@ -80,7 +80,7 @@ build/mismatch/lo.%.log: build layout
 	signoff sim $(SIGNOFF_CONFIG) lo --corner $* --at code=0,31 --samples 5 -j 5 --out build/mismatch/lo.$* >$@ 2>&1; \
 	grep -q "^lo $*" $@ || { tail -n 5 $@; echo "no figures from lo at $*"; exit 1; }
 
-build/mismatch/trim.%.log: build
+build/mismatch/trim.%.log: build layout
 	@mkdir -p build/mismatch
 	signoff sim $(SIGNOFF_CONFIG) trim --corner $* --samples 5 -j 5 --out build/mismatch/trim.$* >$@ 2>&1; \
 	grep -q "^trim $*" $@ || { tail -n 5 $@; echo "no figures from trim at $*"; exit 1; }
@@ -89,20 +89,27 @@ build/mismatch/trim.%.log: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs benches and corners side by side on the cores it is given, and the phase-noise
+# bench runs two ngspice of its own under each of its three corners, so 5 + 3 keep at most
+# eight runs in flight on an 8-core machine
+CHECK_CORES ?= 5
+
 # build, test, then every configuration; SIGNOFF OPEN passes, FAIL and ERROR do not
 check: build layout test
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  signoff run -j $(CHECK_CORES) $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	done; exit $$status
 
-# production trim at one corner
-trim: build
-	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) --samples 0 | tee build/trim.$(CORNER).log
+# production trim at one corner; a missed row is printed, a procedure that finds no code fails
+trim: build layout
+	@mkdir -p build
+	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) --samples 0 2>&1 | tee build/trim.$(CORNER).log
+	@grep -q "^trim $(CORNER): .*[ ,]code=[0-9]" build/trim.$(CORNER).log || { echo "no trim code in build/trim.$(CORNER).log"; exit 1; }
 
 # the whole macro from enable, at the code that trim finds at this corner
 sim: trim
@@ -112,7 +119,7 @@ sim: trim
 	signoff sim $(SIGNOFF_CONFIG) lo --corner $(CORNER) --at code=$$code
 
 # one bench at one corner while designing: make bench BENCH=range CORNER=ss_0C_1v14
-bench: build
+bench: build layout
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

@@ -26,6 +26,8 @@ Vn cm c_n dc 0 ac 0.5
 Xbank c_p c_n code4 code3 code2 code1 code0 vdd 0 warpi_bank
 
 .control
+* analysis time, through a file because rusage sets no variable; reset starts it again
+set analysis_s = 0
 foreach step 0 31
   alterparam code=$step
   reset
@@ -35,8 +37,12 @@ foreach step 0 31
   echo c_code{$step}_ff = $&c_ff
   echo q_code{$step} = $&q
   set c{$step} = $&c_ff
+  rusage time > rusage.txt
+  let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+  set analysis_s = $&spent
 end
 let ratio = $c31/$c0
 echo c_ratio = $&ratio
+echo "analysis_s = $analysis_s"
 .endc
 .end

@@ -25,6 +25,9 @@ xtf c_p c_n b_p b_n vdd vbb warpi_transformer
 .option method=gear reltol=1e-4
 
 .control
+* analysis time, through a file because rusage sets no variable; reset starts it again
+set analysis_s = 0
+
 * case 1: supply and IREF together, case 2: IREF 10 ns after the supply
 foreach delay 0 10n
   alterparam t_iref=$delay
@@ -54,7 +57,12 @@ foreach delay 0 10n
   let vbn_v = v(vbn)[last]
   let bias_supply_ma = i(Vbias_supply)[last] * 1e3
   print t_start_ns vdd_minus_vbb_v v_iref_v vbn_v bias_supply_ma
+
+  rusage time > rusage.txt
+  let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+  set analysis_s = $&spent
 end
+echo "analysis_s = $analysis_s"
 .endc
 
 .end

@@ -31,6 +31,9 @@ Xdut iref en c_p c_n vbb vtail vbn en_buf vdd vss warpi_bias
 
 .control
 save v(vbb) v(vdd) v(iref) v(vbn)
+* analysis time, through a file because rusage sets no variable; reset starts it again
+set analysis_s = 0
+
 * case 1: supply and IREF together, case 2: IREF 10 ns after the supply
 foreach delay 0 10n
   alterparam t_iref=$delay
@@ -57,7 +60,12 @@ foreach delay 0 10n
   let vbb_v = vbb_final
   let vbn_v = v(vbn)[last]
   print t_start_ns vbb_v vbn_v
+
+  rusage time > rusage.txt
+  let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+  set analysis_s = $&spent
 end
+echo "analysis_s = $analysis_s"
 .endc
 
 .end

@@ -40,6 +40,9 @@ Cmixn mix_n 0 30f
 set num_threads=1
 set saved = ( v(out_p) v(out_n) v(mix_p) v(in_p) v(vdd_buf) v(en) v(xbuf.pulldown_bias) i(vidd) i(vinp) i(vinn) @n.xbuf.xm1.nsg13_lv_nmos[ids] @n.xbuf.xm2.nsg13_lv_nmos[ids] )
 
+* analysis time, through a file because rusage sets no variable; reset starts it again
+set analysis_s = 0
+
 * The loop holds the collector amplitude, so the source is scaled until in_p swings
 * by the set amplitude. Each point runs 24 LO cycles and takes its figures from the last 12.
 set least_swing = 1e3
@@ -59,6 +62,9 @@ foreach fghz 55 66
     set source_v = $&target
     foreach pass 1 2 3
       alterparam asrc = $source_v
+      rusage time > rusage.txt
+      let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+      set analysis_s = $&spent
       reset
       save $saved
       tran 0.05p $tstop_s 0 0.2p
@@ -149,6 +155,9 @@ echo "cin_ff = $largest_cin"
 alterparam fin = 66e9
 alterparam asrc = $start_source_66
 alterparam en_start = 0
+rusage time > rusage.txt
+let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+set analysis_s = $&spent
 reset
 save v(en) v(xbuf.pulldown_bias) i(vidd) i(vinp) i(vinn)
 tran 0.2p 1.6n 0 0.2p
@@ -163,10 +172,17 @@ echo "bias_t90_ns = $&bias_t90"
 
 * en held low
 alterparam en_on = 0
+rusage time > rusage.txt
+let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+set analysis_s = $&spent
 reset
 op
 let idd_off = (i(vidd) - i(vinp) - i(vinn)) * 1e6
 echo "idd_off_ua = $&idd_off"
+rusage time > rusage.txt
+let spent = $analysis_s + `sed -n 's/.*= //p' rusage.txt`
+set analysis_s = $&spent
+echo "analysis_s = $analysis_s"
 .endc
 
 .end

@@ -23,7 +23,11 @@ save v(xdut.c_p) v(xdut.c_n) v(xdut.vtail)
 tran 0.1p 0.6n 0 0.1p
 let common = (v(xdut.c_p) + v(xdut.c_n)) / 2
 let differential = v(xdut.c_p) - v(xdut.c_n)
-wrdata common_mode.data common differential
+wrdata common_mode.data common differential v(xdut.vtail)
 meas tran vtail_v avg v(xdut.vtail) from=0.1n to=0.6n
+
+* analysis time, through a file because rusage sets no variable
+rusage time > rusage.txt
+echo "analysis_s = `sed -n 's/.*= //p' rusage.txt`"
 .endc
 .end

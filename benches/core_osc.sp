@@ -44,5 +44,9 @@ let swing_mv = (swing_top - swing_bottom) / 2 * 1000
 meas tran supply_current avg i(Vsup) from=2.5n to=3n
 let supply_ma = -supply_current * 1000
 print f_ghz swing_mv supply_ma
+
+* analysis time, through a file because rusage sets no variable
+rusage time > rusage.txt
+echo "analysis_s = `sed -n 's/.*= //p' rusage.txt`"
 .endc
 .end

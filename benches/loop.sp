@@ -16,5 +16,9 @@ save v(xdut.c_p) v(xdut.c_n) v(xdut.vtail)
 tran 0.2p 12n 0 0.2p
 let diff = v(xdut.c_p) - v(xdut.c_n)
 wrdata loop_wave.data diff v(xdut.vtail)
+
+* analysis time, through a file because rusage sets no variable
+rusage time > rusage.txt
+echo "analysis_s = `sed -n 's/.*= //p' rusage.txt`"
 .endc
 .end

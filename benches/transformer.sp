@@ -22,5 +22,9 @@ ac lin 1 60e9 60e9
 let z_l2 = v(b_p)
 let q_l2 = imag(z_l2) / real(z_l2)
 print q_l2
+
+* analysis time, through a file because rusage sets no variable
+rusage time > rusage.txt
+echo "analysis_s = `sed -n 's/.*= //p' rusage.txt`"
 .endc
 .end

@@ -915,3 +915,251 @@ Every sample is within the ±200 MHz row. The slow corner keeps the thin margin 
 part (see "Trim landed two codes off at the slow corner"): its worst sample, +173.46 MHz, is
 27 MHz inside the row, and one sample lands below 60 GHz (-19.35 MHz). The model's code slope,
 which the procedure is to take its step from, is not built yet.
+
+Top-level wiring
+================
+
+The top level is not drawn, so the inter-block wiring is estimated from a floor plan kept as a
+comment at the head of ``spice/warpi.spice``, with each net's length and layer. The core sits in
+the middle with one transformer half under each side. The bank is turned so that its rails carry
+on north from the core's collector columns, with a TopMetal2 strap of about 15 um on each side.
+The bias sits north-west with its top edge facing south, the buffer west of the core, and the
+divider beyond the bank's far end. Only there do the two rails come out side by side with
+nothing between them, so the divider needs no crossing. West of the core c_n passes under the
+c_p strap on Metal4, and c_p is drawn to the same length, so both collectors carry the same load.
+
+The detector's followers are not beside the collectors. Qdet_p and Qdet_n sit on the bias cell's
+top edge 25 and 17.5 um in from its corner, and the cell is 116 by 104 um, so they are fed by a
+20 um branch off the buffer's taps. A follower pair of its own next to the collector straps would
+save about 1.2 fF on each collector.
+
+Each load is the length times the capacitance to substrate of the drawn width, taken from the
+nominal capacitances of the kit's Magic extraction rules (area plus both edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer, width
+     - Area, edge
+     - Per um
+   * - TopMetal2, 2 um
+     - 3.233 aF/um2, 31.175 aF/um
+     - 0.0688 fF
+   * - Metal4, 0.3 um
+     - 8.948 aF/um2, 29.083 aF/um
+     - 0.0609 fF
+   * - Metal3, 0.3 um
+     - 11.994 aF/um2, 31.352 aF/um
+     - 0.0663 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor to vss
+     - Route
+     - Load
+   * - Cwire_c_p, Cwire_c_n
+     - 69 um of TopMetal2 each: 15 to the bank, 9 to the transformer, 25 to the buffer, 20 from
+       the rail ends to the divider
+     - 4.75 fF
+   * - Cwire_det_p, Cwire_det_n
+     - 20 um of Metal4 each, to Qdet_p and Qdet_n
+     - 1.22 fF
+   * - Cwire_b_p, Cwire_b_n
+     - 16 um of TopMetal2 each, to the transformer
+     - 1.10 fF
+   * - Cwire_vtail
+     - 45 um of Metal3, 13 of them inside the bias
+     - 2.98 fF
+
+vbb (135 um), en_buf (210 um) and vbn (220 um) are bias nodes and carry no estimated load. The
+estimates stand until the top level is drawn.
+
+The wire loads took code 16 below the centre row
+------------------------------------------------
+
+With the loads in, the range bench at tt_27C_1v20 (`signoff sim signoff/warpi.toml range
+--corner tt_27C_1v20`, extracted core and bank, schematic bias, buffer and divider, L1 = 32.7 pH)
+moved every code down by 1.2 to 1.6 %, most at code 0, where the tank capacitance is smallest.
+Each pair of runs shares one deck, the committed one (6 ns, read from 4 ns) and a revision that
+reads 2 ns after an enable edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, wire loads
+     - code 0
+     - code 16
+     - code 31
+   * - committed, none
+     - 64.06 GHz
+     - 59.19 GHz
+     - 55.73 GHz
+   * - committed, estimated
+     - 63.05 GHz
+     - 58.38 GHz (centre row 59 to 61, missed)
+     - 55.05 GHz
+   * - revised, none
+     - 64.09 GHz
+     - 58.77 GHz
+     - 55.28 GHz
+   * - revised, estimated
+     - 63.06 GHz
+     - 57.98 GHz
+     - 54.57 GHz
+
+Open, L1 not yet changed. Frequency goes as one over the square root of L1, because L2 follows
+it. Scaling the tt shift of each end to the slow and fast corners by their tank capacitance, code
+0 at ss_0C_1v14 falls from 61.85 to about 60.9 GHz and code 31 at ff_85C_1v26 from 58.31 to
+about 57.5 GHz (estimates from the last sign-off run's figures). Both range rows then hold only
+for L1 between about 31.6 and 32.1 pH, against 32.5 to 33.1 pH without the loads, so the loads
+cost about a sixth of the range's slack. An L1 of 31.3 pH would put code 16 back at 59.65 GHz
+but code 31 at ff near 58.8 GHz, over the 58.5 GHz row. About 31.85 pH leaves roughly 0.2 GHz
+at both range rows and puts code 16 near 59.15 GHz at tt. It must be confirmed with the range
+bench at the three corners.
+
+Benches
+=======
+
+The entries below were met while moving every measuring bench to an enable edge at 0.1 ns and a
+reading 2 ns after it. Each run is one ``signoff sim signoff/warpi.toml BENCH --corner
+tt_27C_1v20`` with the extracted core and bank, the schematic bias, buffer and divider and the
+current amplitude loop. The trim and phase-noise runs also carried the top level's estimated
+wire capacitors, which the range, lo, loop and common_mode runs did not.
+
+The benches read the loop's start-up ring at 2 ns
+--------------------------------------------------
+
+Open until the loop starts without overshoot. The current loop still rings after an enable
+edge with a period near 1.3 ns, so nothing is settled 2 ns after the edge. At code 0 the loop
+bench's collector envelope went 1.53, 0.37, 0.97, 0.61 and 0.82 V at 1.75, 2.75, 3.5, 4.25 and
+4.75 ns, and the 10 % IREF step at 3 ns moved its level by only 0.53 %, which the post refuses.
+The drift between the last two 50-period windows was 66, 369 and 907 MHz at codes 0, 16 and 31
+(range), 70 and 97 MHz at codes 16 and 10 (trim), 478 MHz (phase-noise reference) and 165 MHz
+(lo settled run, code 0), against the 5 MHz of the drift rows. In the lo bench at code 0 neither
+run came within 2 % of the settled amplitude by 4.2 ns (10.2 % off in the enable run, 6.3 % in
+the settled run), so settle_ns is left out with a note and the other figures stand.
+
+The range bench also starts later than the lo bench. Its kick at the top of the edge decays
+while the tail is still off, so the envelope rose at about 1.5, 1.75 and 2.0 ns at codes 0, 16
+and 31, where the noise-seeded lo bench at code 0 was at 1.0 V by 1.25 ns.
+
+Until then the measuring benches keep the start that they had, en high from the start, and read
+from SETTLED_S = 4 ns. After an enable edge the current loop settles later than from the
+operating point: the loop bench at tt_27C_1v20, code 0, from an edge at 0.1 ns still drifted by
+22.1 mV in the nanosecond before its IREF step at 7 ns, against a step of 37.2 mV, so the post
+refused it, and the range bench read 4 ns after an edge drifted 24.4, 46.9 and 7.4 MHz at
+tt_27C_1v20, ss_0C_1v14 and ff_85C_1v26 (one run each, with the estimated wire loads and
+L1 = 31.85 pH). The lo bench's runs are 6 ns again, with the divide ratio over their last
+1.85 ns, which start after SETTLED_S.
+
+The common-mode kick came before the tail gate rested
+-----------------------------------------------------
+
+Open with the current loop. With the differential mode held at rest the loop sees no
+amplitude and drives vtail to its limit, and after the edge it gets there slowly: 0.74 V at
+2 ns, 0.90 V at 4 ns and 0.93 V at 5.75 ns at code 0 (a run of the bench without its kick to
+6 ns at 0.2 ps). At the kick, 2.1 ns, vtail was 0.751 V and still rose 28 mV in 0.2 ns, and
+cm_ratio read 0.0016 at a tail below its largest, which flatters the ratio. Fix: the post now
+refuses a kick while vtail moves by more than 1 % in the 0.2 ns before it, and the bench starts
+again at the enabled operating point with en high from the start, where vtail rests at its
+largest, until the loop reaches that point within 2 ns of an edge.
+
+The runs cost twice the planned time per nanosecond
+---------------------------------------------------
+
+Measured on this machine with other simulations running beside them, the extracted macro took
+57 CPU seconds per simulated nanosecond at 0.1 ps (range, 700 s analysis for 12.3 ns) against
+the plan's 28. The lo bench took 521 s for its two 4.2 ns runs at 0.2 ps, about as much per
+nanosecond as range at 0.1 ps. The other runs: trim 622 s of analysis for two readings (cpu_s
+623 s), phase noise 2271 s for its 17 runs (cpu_s 2279 s, 21 minutes on two cores), loop 194 s,
+common_mode 146 s. At these rates the three corners come to about 340 CPU minutes against the
+budget's 220, most of it phase noise (114), trim with its five samples (about 100) and lo (52).
+
+The loop's start without overshoot
+==================================
+
+Open. The second cut's loop drives vtail up while the detector still sees nothing, so the tail
+runs ahead of the amplitude and peak Vce reaches 1.73 V at ff_85C_1v26, code 0 from an enable
+edge and about 2.0 V from en high at the DC operating point. The redesign below was worked out
+in prototype decks and is not in the macro yet: it needs the bias cell's schematic, layout and
+sign-off once more, and its loop still settles too slowly. The prototypes were ngspice decks
+around the extracted core and bank of a sign-off run, the bias, buffer and divider as SPICE
+subcircuits, L1 = 32.7 pH and the lo bench's loads and seeded noise, run once each at
+ff_85C_1v26 and ss_0C_1v14, codes 0 and 31, two runs of 3.5 ns at 0.2 ps (en high from the
+start, then an enable edge at 0.1 ns). They are not part of the project.
+
+What the core needs
+-------------------
+
+vtail was forced by a slow ramp, down from well above the settled value (about 0.03 V/ns, a
+kick at 0.2 ns), so the envelope follows the quasi-static curve without the growth from noise.
+The amplitude rises about 3.3 to 4.2 mV per mV of vtail above the level where the oscillation
+dies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - vtail where the amplitude dies
+     - vtail at the settled amplitude (lo bench)
+     - vtail for 1.45 V peak Vce
+   * - ff_85C_1v26, 0
+     - 0.345 V
+     - 0.444 V (415 mV)
+     - about 0.46 V
+   * - ff_85C_1v26, 31
+     - 0.435 V
+     - 0.537 V (350 mV)
+     - about 0.553 V
+   * - ss_0C_1v14, 0
+     - 0.505 V
+     - 0.597 V (317 mV)
+     -
+   * - ss_0C_1v14, 31
+     - 0.605 V
+     - 0.727 V (293 mV)
+     -
+
+So at ff the tail may pass its settled level by only about 16 mV of vtail, and no level that is
+fixed in vtail, or fixed in a replica diode's current, can start code 31 at ss and stay under
+the ff limit at code 0: the start level must follow the code. A ramp up at 0.07 V/ns from
+0.3 V showed the growth from noise as the other half of the fault: at ff code 0 the envelope
+appeared only at 0.437 V, 1.35 ns after vtail had passed the level where the oscillation dies.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - The error amplifier's tail fed from a wake mirror, a pMOS pair comparing det with rep that
+       turns the amplifier on only once the detector sees an amplitude, and the start follower's
+       lower diode given more current by code4 and code3
+     - The follower, an nMOS from vdd, cannot lift vtail above about 0.55 V at ss_0C_1v14 (its
+       gate stack needs more than 1.14 V), so code 31 there never starts. The pair also steered
+       only 73 to 27 with 80 mV between its gates, so the amplifier was half awake with nothing
+       detected.
+   * - A start buffer in place of the follower (an nMOS pair that compares vtail with the start
+       level and drives a 40 um pMOS pull-up, pull-up only, with half its tail current supplied
+       to the diode side so that it lets go at balance), the start level from a weakly inverted
+       8 um diode over an rppd of about 10 kohm so that it follows the corners, and the wake
+       pair on a tap at 0.3 of Rset with a bleed of 60 % of its tail
+     - The start level at the DC operating point lands inside every window above: 0.431 and
+       0.541 V at ff codes 0 and 31, 0.575 and 0.675 V at ss. From en high at ff the peak Vce is
+       1.424 V at code 0 and 1.417 V at code 31 (from 1.955 and 1.818 V with the wake alone),
+       but after the wake the loop settles slowly: at 3.5 ns the envelope is still moving at
+       every case, ss code 0 takes 3.0 ns to 90 %, and ss code 31 from the edge reaches 90 % at
+       2.82 ns and its divider reads 2.0214.
+
+Two causes remain. The detector reads only about 25 mV more at 80 mV of amplitude than at none,
+so a wake threshold low enough for ss code 31 (whose start level gives 100 to 150 mV) is close
+to the detector's own offset, and the amplifier wakes gradually and pushes weakly while it
+does. The start level also sits up to 0.15 V below the settled vtail at ss, which the loop then
+has to cover. The next cut should give the wake a sharp threshold with a little hysteresis
+(reset while en is low, so that it cannot hold at the operating point with nothing detected)
+and start nearer the settled level at ss, for example by taking the start level's corner shift
+from the replica HBT, whose emitter follows the core's. The macro keeps the second cut's loop
+until then, and the measuring benches read 4 ns after their enable edge.

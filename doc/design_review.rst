@@ -180,3 +180,58 @@ figure stands in ``signoff/pending``.
      - minor
      - Budget from measured totals: the divider at 6.8 mA, the loop's tail at 2.7 to 6.3 mA.
      - lo bench's ``power_mw`` at tt at codes 0 and 31 (the power row).
+   * - DR20
+     - The tail runs ahead of the amplitude after an enable edge: vtail reaches 0.58 V against
+       0.44 V settled before the detector sees anything, and peak Vce reaches 1.73 V at
+       ff_85C_1v26, code 0.
+     - serious
+     - Open. A start level that follows the code and the corner, and an error amplifier that
+       wakes only once an amplitude is detected, were built in prototype decks (design notes,
+       The loop's start without overshoot); they bring peak Vce to 1.42 V at ff but the loop
+       then settles too slowly, so the macro keeps the second cut's loop.
+     - lo bench's ``vce_peak_v`` (both runs), ``settle_ns`` and ``t90_ns``; ``vce_peak`` stays
+       in ``signoff/pending``.
+   * - DR21
+     - Every start with no amplitude overshoots, including en high at the DC operating point
+       (peak Vce about 2.0 V), and the measuring benches started that way.
+     - serious
+     - The lo bench takes peak Vce over both of its runs. Range, trim, phase noise and loop start
+       from an enable edge and read after ``SETTLED_S``, which is 4 ns while the loop still
+       rings. The common-mode bench keeps the enabled operating point, where the loop holds the
+       tail at its largest. The fix of the start itself is DR20's.
+     - lo bench's ``vce_peak_settled_v`` and ``vce_peak_enable_v``. The supply ramp with en tied
+       high was not run.
+   * - DR22
+     - Settled to 2 % of the envelope is too loose for a frequency reading.
+     - serious
+     - Range, trim and phase noise print the drift between their last two 50-period windows,
+       held within 5 MHz by rows of the project's own.
+     - ``range_drift``, ``trim_drift`` and ``phase_noise_drift`` at every corner. The comparison
+       of reads from 2 and 5 ns waits for the settled start.
+   * - DR23
+     - The set amplitude follows the rppd sheet, and each locked corner pairs its transistors
+       with the resistor that flatters its row.
+     - serious
+     - Open. Not built: the set current is still an IREF copy in Rset.
+     - ``make crossings`` with the lo bench, not run yet (``signoff/pending``).
+   * - DR24
+     - One-run methods that inject all 16 phases or step all 32 codes read the loop's answer to
+       the previous disturbance.
+     - serious
+     - Dropped. Phase noise keeps 17 separate runs, each from an enable edge, run two at a time
+       in parallel.
+     - phase_noise bench; the 0.2 ps against 0.1 ps comparison is not made yet.
+   * - DR25
+     - The CI budget could not be met by the plan's measures.
+     - serious
+     - Every deck prints ``analysis_s`` (ngspice's rusage) and the command benches ``cpu_s``;
+       ``make check`` runs signoff on 5 cores so that the phase-noise runs keep the runs in flight
+       at or under 8. The budget itself needs the settled start (DR20).
+     - each bench's ``analysis_s`` in the sign-off report, against the plan's table.
+   * - DR26
+     - The top level's wiring is in no bench.
+     - serious
+     - A floor plan with each inter-block net's length and an estimated capacitor on c_p, c_n,
+       b_p, b_n, vtail and the detectors' inputs in ``spice/warpi.spice``; L1 from 32.7 to
+       31.85 pH re-centres the range.
+     - range rows at every corner with the loads in.

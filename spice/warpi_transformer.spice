@@ -2,7 +2,7 @@
 * The kit's inductor has no model, so this stays a SPICE model outside the drawn core.
 
 .subckt warpi_transformer c_p c_n b_p b_n vdd vbb
-.param l1=32.7p l2={l1/5} k=0.85 q=10 f_q=60e9
+.param l1=31.85p l2={l1/5} k=0.85 q=10 f_q=60e9
 
 * series R sets Q = 10 at 60 GHz and 27 C
 * The top-metal resistivity rises about 0.4 %/K, and at 60 GHz the current flows within a skin

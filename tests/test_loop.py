@@ -23,11 +23,13 @@ def overshoot(damping):
     return 100 * math.exp(-damping * math.pi / math.sqrt(1 - damping ** 2))
 
 
-def loop_folder(folder, damping=0.5, step=0.1, level=0.7, stop=12e-9, drift=0.0):
+def loop_folder(folder, damping=0.5, step=0.1, level=0.7, stop=STEP_S + 5 * figures.LOOP_WINDOW_S, drift=0.0, ramp=0.0):
+    """drift moves the envelope before the step (V/ns), ramp the frequency after it (Hz/s)."""
     folder.mkdir(parents=True, exist_ok=True)
     time = grid(stop)
     size = level * (1 + step * second_order(time, damping)) + drift * numpy.minimum(time - STEP_S, 0) / 1e-9
-    differential = size * numpy.sin(2 * math.pi * F_LO * time + 0.4)
+    after = numpy.clip(time - STEP_S, 0, None)
+    differential = size * numpy.sin(2 * math.pi * (F_LO * time + ramp * after ** 2 / 2) + 0.4)
     write(folder / "loop_wave.data", time, differential, 0.5 + 0 * time)
     return folder
 
@@ -59,7 +61,17 @@ def test_a_drifting_baseline_fails(tmp_path):
 
 def test_a_run_that_stops_early_fails(tmp_path):
     with pytest.raises(WaveformError, match="after the step"):
-        figures.loop(loop_folder(tmp_path, stop=STEP_S + 1e-9))
+        figures.loop(loop_folder(tmp_path, stop=STEP_S + figures.LOOP_WINDOW_S))
+
+
+def test_drift_after_the_step(tmp_path):
+    # a 10 MHz/ns ramp moves the frequency by 10 MHz/ns times the 50 periods between the windows
+    ramp = 10e6 / 1e-9
+    found = figures.loop(loop_folder(tmp_path / "up", ramp=ramp))
+    down = figures.loop(loop_folder(tmp_path / "down", ramp=-ramp))
+    assert found["drift_mhz"] == pytest.approx(ramp * figures.DRIFT_PERIODS / F_LO / 1e6, rel=0.05)
+    assert down["drift_mhz"] == pytest.approx(found["drift_mhz"], rel=0.05)
+    assert figures.loop(loop_folder(tmp_path / "flat"))["drift_mhz"] == pytest.approx(0, abs=0.05)
 
 
 def test_missing_loop_waveform_fails(tmp_path):

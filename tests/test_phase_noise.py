@@ -64,7 +64,7 @@ def test_sensitivity_refuses_zero_charge():
         phase_noise.sensitivity([0.1], 0.0)
 
 
-def fake_simulations(monkeypatch, fail_once=(), fail_always=()):
+def fake_simulations(monkeypatch, fail_once=(), fail_always=(), reference_stop=None):
     """simulate() replaced by an ideal tank whose phase steps by a known amount at each injection."""
     calls = []
 
@@ -73,10 +73,12 @@ def fake_simulations(monkeypatch, fail_once=(), fail_always=()):
         if any(name == f"pn_phase{phase:02d}" for phase in fail_once) or \
                 any(name.startswith(f"pn_phase{phase:02d}") for phase in fail_always):
             raise phase_noise.SimulationError(f"ngspice failed on {name}: Timestep too small")
+        if pulse_at is None and reference_stop:
+            stop = reference_stop
         time = grid(stop, step=0.1e-12)
         step = 0.0 if pulse_at is None else 0.02 * math.cos(2 * math.pi * F0 * pulse_at)
         phase = 2 * math.pi * F0 * time + numpy.where(time > (pulse_at or stop), step, 0.0)
-        return time, 0.5 * numpy.sin(phase), 50e-12
+        return phase_noise.Run(time, 0.5 * numpy.sin(phase), 50e-12 if pulse_at is None else None, 2.0)
 
     monkeypatch.setattr(phase_noise, "simulate", simulate)
     return calls
@@ -93,3 +95,37 @@ def test_a_phase_that_fails_twice_fails_the_bench(monkeypatch, capsys):
     fake_simulations(monkeypatch, fail_always=(5,))
     assert phase_noise.main() == 1
     assert "pn_phase05_retry" in capsys.readouterr().err
+
+
+def test_the_reference_prints_its_drift_and_the_cost(monkeypatch, capsys):
+    fake_simulations(monkeypatch)
+    assert phase_noise.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["drift_mhz"]) == pytest.approx(0, abs=0.01)
+    assert float(printed["f0_ghz"]) == pytest.approx(60, rel=1e-6)
+    assert float(printed["analysis_s"]) == pytest.approx(2.0 * (1 + phase_noise.PHASES))
+    assert float(printed["cpu_s"]) >= 0
+
+
+def test_injections_start_once_the_loop_has_settled(monkeypatch):
+    calls = []
+    fake_simulations(monkeypatch)
+    simulate = phase_noise.simulate
+
+    def recorded(name, stop, pulse_at=None, frequency=F0):
+        calls.append(pulse_at)
+        return simulate(name, stop, pulse_at, frequency)
+
+    monkeypatch.setattr(phase_noise, "simulate", recorded)
+    assert phase_noise.main() == 0
+    injections = [at for at in calls if at is not None]
+    assert len(injections) == phase_noise.PHASES
+    assert min(injections) >= phase_noise.SETTLE_S - phase_noise.PULSE_S
+    assert max(injections) - min(injections) < PERIOD
+
+
+def test_a_reference_too_short_for_the_drift_fails(monkeypatch, capsys):
+    short = phase_noise.SETTLE_S + (2 * phase_noise.DRIFT_PERIODS - 10) / F0
+    fake_simulations(monkeypatch, reference_stop=short)
+    assert phase_noise.main() == 1
+    assert "whole periods" in capsys.readouterr().err

@@ -1,6 +1,13 @@
+import math
+import re
+
+import numpy
 import pytest
 
+from signals import grid, write
 from warpi import trim
+
+F_DIVIDED = 29.5e9
 
 
 def linear_table(code):
@@ -63,9 +70,77 @@ def test_procedure_reaches_the_target_on_a_linear_part():
 
     def part(code):
         readings.append(code)
-        return 64.1e9 - 290e6 * code
+        return trim.Reading(64.1e9 - 290e6 * code, 0.5, 10.0)
 
     found = trim.procedure(part)
     assert abs(found["error_mhz"]) <= 145
     assert readings[0] == 16
     assert len(readings) <= 3
+    assert found["analysis_s"] == pytest.approx(10.0 * len(readings))
+
+
+def readings_with_drift(drifts):
+    """A part 300 MHz a code, 60.05 GHz at code 14, with a drift per reading."""
+    def part(code):
+        return trim.Reading(60.05e9 - 300e6 * (code - 14), drifts[code], 1.0)
+    return part
+
+
+def test_procedure_prints_each_reading_drift_and_the_worst_in_either_order():
+    # code 16 reads 59.45 GHz, the first step goes to 14 (60.05 GHz), and no move follows
+    first = trim.procedure(readings_with_drift({16: 3.0, 14: 1.0}))
+    second = trim.procedure(readings_with_drift({16: 1.0, 14: 3.0}))
+    assert first["code"] == 14 and first["first_step_code"] == 14
+    assert first["drift_code16_mhz"] == 3.0 and first["drift_code14_mhz"] == 1.0
+    assert first["drift_mhz"] == 3.0
+    assert second["drift_mhz"] == 3.0
+
+
+def divided_run(tmp_path, ramp=0.0, stop=None):
+    """A stand-in for ngspice: the divided output at F_DIVIDED, its frequency moving by ramp (Hz/s)
+    from the settled time on, until the deck's stop time or the given one."""
+    def run(name, deck):
+        end = stop or float(re.search(r"tran 0.1p (\S+)", deck).group(1))
+        time = grid(end, step=0.1e-12)
+        after = numpy.clip(time - trim.SETTLED_AT_S, 0, None)
+        write(tmp_path / f"{name}.data", time, 0.2 * numpy.sin(2 * math.pi * (F_DIVIDED * time + ramp * after ** 2 / 2)))
+        (tmp_path / f"{name}.log").write_text("Total analysis time (seconds) = 12.5\n")
+        return tmp_path
+    return run
+
+
+def test_measure_reads_the_divided_output_twice(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "run", divided_run(tmp_path))
+    monkeypatch.setattr(trim, "fixture_deck", lambda title, code, body: body)
+    reading = trim.measure(16)
+    assert reading.frequency == pytest.approx(2 * F_DIVIDED, rel=1e-5)
+    assert reading.drift_mhz == pytest.approx(0, abs=0.1)
+    assert reading.analysis_s == 12.5
+
+
+def test_measure_drift_of_a_known_ramp(monkeypatch, tmp_path):
+    # The divided frequency rising 5 MHz/ns moves by 5 MHz/ns times the divided periods of one
+    # window between the two windows, and the LO by twice that.
+    ramp = 5e6 / 1e-9
+    monkeypatch.setattr(trim, "run", divided_run(tmp_path, ramp))
+    monkeypatch.setattr(trim, "fixture_deck", lambda title, code, body: body)
+    reading = trim.measure(16)
+    assert reading.drift_mhz == pytest.approx(2 * ramp * (trim.DRIFT_PERIODS // 2) / F_DIVIDED / 1e6, rel=0.05)
+
+
+def test_measure_of_a_run_too_short_for_the_reading_fails(monkeypatch, tmp_path):
+    stop = trim.SETTLED_AT_S + (trim.READ_PERIODS - 5) / F_DIVIDED
+    monkeypatch.setattr(trim, "run", divided_run(tmp_path, stop=stop))
+    monkeypatch.setattr(trim, "fixture_deck", lambda title, code, body: body)
+    with pytest.raises(trim.waveform.WaveformError, match=f"whole periods .*, {trim.READ_PERIODS} needed"):
+        trim.measure(16)
+
+
+def test_measure_of_a_run_too_short_for_the_drift_fails(monkeypatch, tmp_path):
+    # The two drift windows span DRIFT_PERIODS divided periods. The reading is cut to half of
+    # that, because a READ_PERIODS reading can fail first on a run this short.
+    stop = trim.SETTLED_AT_S + (trim.DRIFT_PERIODS - 5) / F_DIVIDED
+    monkeypatch.setattr(trim, "run", divided_run(tmp_path, stop=stop))
+    monkeypatch.setattr(trim, "fixture_deck", lambda title, code, body: body)
+    with pytest.raises(trim.waveform.WaveformError, match="two windows"):
+        trim.measure(16, periods=min(trim.READ_PERIODS, trim.DRIFT_PERIODS // 2))

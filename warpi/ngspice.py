@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -11,6 +12,10 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 # lines of an ngspice log that make its results worthless
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such vector|Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
+
+
+# what `rusage time` prints; a reset starts the count again, so a deck may print it more than once
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -52,3 +57,20 @@ def run(name, deck):
         cause = problem.group(0).strip() if problem else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {name}: {cause}; see {folder / (name + '.log')}")
     return folder
+
+
+def analysis_seconds(log):
+    """ngspice's analysis time in a run's log, added up over every `rusage time` in it."""
+    found = ANALYSIS_TIME.findall(log)
+    if not found:
+        raise SimulationError("the log holds no analysis time: the deck must end with `rusage time`")
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise SimulationError(f"unreadable analysis time in the log: {found}") from None
+
+
+def children_cpu_seconds():
+    """User and system CPU time of every ngspice run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

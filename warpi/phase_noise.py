@@ -7,27 +7,40 @@ enabled operating point. Both are combined as in Hajimiri's linear time-variant 
 stationary noise, so the figure is an estimate and is printed as one."""
 
 import math
+import os
 import re
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
 from . import waveform
-from .figures import LOOP_SETTLED_S
-from .ngspice import SimulationError, fixture_deck, run
+from .figures import DRIFT_PERIODS, SETTLED_AT_S, drift_mhz
+from .ngspice import SimulationError, analysis_seconds, children_cpu_seconds, fixture_deck, run
 
 PHASES = 16
 CODE = 16
 CHARGE_C = 2e-15
 PULSE_S = 0.4e-12
 # injections start once the amplitude loop has settled, because the ISF scales with the amplitude
-SETTLE_S = LOOP_SETTLED_S
+SETTLE_S = SETTLED_AT_S
 AFTER_S = 0.3e-9
 RETRY_SHIFT_S = 0.05e-12
 OFFSET_HZ = 1e6
-# phase runs at once; each is one single-threaded ngspice
-WORKERS = 4
+
+# 0.2 ps only once a run at tt has shown the estimate within 0.05 dB of 0.1 ps
+STEP = "0.1p"
+
+# The reference runs on for the drift's two windows, with a 15 % margin below 60 GHz.
+REFERENCE_STOP_S = SETTLE_S + (2 * DRIFT_PERIODS + 2) / 60e9 * 1.15
+
+# Phase runs at once, each one single-threaded ngspice. signoff runs this bench at its three
+# corners beside its other runs on the cores it was given (make check gives it 5), so two here
+# keep at most 5 + 3 = 8 runs in flight. WARPI_PN_WORKERS overrides it while testing.
+WORKERS = int(os.environ.get("WARPI_PN_WORKERS", "2"))
+
+Run = namedtuple("Run", "time diff density analysis_s")
 
 
 def phase_step(reference, perturbed, after, period):
@@ -62,13 +75,16 @@ def estimate(gamma_over_q, noise_density, offset=OFFSET_HZ):
     return 10 * math.log10(rms_squared * noise_density ** 2 / (2 * (2 * math.pi * offset) ** 2))
 
 
-REFERENCE = """
+# Every run has the same netlist, enabled from the start, so that the runs differ only by the pulse.
+NETLIST = """
 Ven en_src 0 {{vdd}}
 Ren en_src en 1k
 Ikick xdut.c_p xdut.c_n PWL(0 0 1p 100u 2p 0)
 Itest xdut.c_p xdut.c_n DC 0 AC 1
 {pulse}
-.control
+"""
+
+NOISE = """
 ac lin 1 {frequency:.6g} {frequency:.6g}
 let tank_ohm = mag(v(xdut.c_p) - v(xdut.c_n))
 print tank_ohm
@@ -76,33 +92,45 @@ noise v(xdut.c_p, xdut.c_n) itest lin 2 {low:.6g} {high:.6g}
 setplot noise1
 let density = onoise_spectrum[0] / ac1.tank_ohm
 print density
+"""
+
+TRANSIENT = """
 save v(xdut.c_p) v(xdut.c_n)
-tran 0.1p {stop:.6g} 0 0.1p
+tran {step} {stop:.6g} 0 {step}
 let diff = v(xdut.c_p) - v(xdut.c_n)
 wrdata {name}.data diff
-.endc
+rusage time
 """
 
 
 def simulate(name, stop, pulse_at=None, frequency=60e9):
-    pulse = ""
-    if pulse_at is not None:
+    """The reference run (no pulse, with the noise density) or one injection run."""
+    pulse, noise = "", ""
+    if pulse_at is None:
+        noise = NOISE.format(frequency=frequency, low=frequency * 0.998, high=frequency * 1.002)
+    else:
         height = CHARGE_C / PULSE_S
         pulse = f"Ipulse xdut.c_n xdut.c_p PWL(0 0 {pulse_at:.6g} 0 {pulse_at + PULSE_S / 2:.6g} {2 * height:.6g} {pulse_at + PULSE_S:.6g} 0)"
-    body = REFERENCE.format(pulse=pulse, frequency=frequency, low=frequency * 0.998, high=frequency * 1.002, stop=stop, name=name)
+    body = "\n".join([NETLIST.format(pulse=pulse), ".control", noise,
+                      TRANSIENT.format(step=STEP, stop=stop, name=name), ".endc"])
     folder = run(name, fixture_deck(f"phase noise run {name}", CODE, body))
     log = (folder / f"{name}.log").read_text()
-    found = re.findall(r"(?m)^density\s*=\s*(\S+)", log)
-    if not found:
-        raise waveform.WaveformError(f"{name}.log has no noise density")
+    density = None
+    if pulse_at is None:
+        found = re.findall(r"(?m)^density\s*=\s*(\S+)", log)
+        if not found:
+            raise waveform.WaveformError(f"{name}.log has no noise density")
+        density = float(found[-1])
     time, (diff,) = waveform.read(folder / f"{name}.data", 1)
-    return time, diff, float(found[-1])
+    return Run(time, diff, density, analysis_seconds(log))
 
 
 def main():
     try:
-        time, diff, density = simulate("pn_reference", SETTLE_S + 2 * AFTER_S)
-        frequency = waveform.frequency(time, diff, SETTLE_S - 0.4e-9, periods=30)
+        reference = simulate("pn_reference", REFERENCE_STOP_S)
+        time, diff, density = reference.time, reference.diff, reference.density
+        frequency = waveform.frequency(time, diff, SETTLE_S, periods=100)
+        drift = drift_mhz(time, diff, SETTLE_S)
         period = 1 / frequency
         zero = waveform.first_crossing(time, diff, 0.0, SETTLE_S)
         starts = [zero + phase * period / PHASES - PULSE_S / 2 for phase in range(PHASES)]
@@ -123,16 +151,18 @@ def main():
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = list(pool.map(perturbed, range(PHASES)))
-        steps = [phase_step((time, diff), (pert_time, pert_diff), at + AFTER_S / 2, period)
-                 for at, (pert_time, pert_diff, _) in runs]
+        steps = [phase_step((time, diff), (run.time, run.diff), at + AFTER_S / 2, period) for at, run in runs]
     except (SimulationError, waveform.WaveformError) as error:
         print(f"error: phase_noise: {error}", file=sys.stderr)
         return 1
     gamma = sensitivity(steps, CHARGE_C)
     print(f"f0_ghz = {frequency / 1e9:.6g}")
+    print(f"drift_mhz = {drift:.6g}")
     print(f"noise_density_pa = {density * 1e12:.6g}")
     print(f"isf_rms_rad_per_fc = {math.sqrt(numpy.mean(gamma ** 2)) * 1e-15:.6g}")
     print(f"pn_1mhz_dbc = {estimate(gamma, density):.6g}")
+    print(f"analysis_s = {reference.analysis_s + sum(run.analysis_s for _, run in runs):.6g}")
+    print(f"cpu_s = {children_cpu_seconds():.6g}")
     return 0
 
 

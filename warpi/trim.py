@@ -5,10 +5,11 @@ table predicts nearest 60.00 GHz, measures again, and moves at most one code to 
 that it predicts to be nearer."""
 
 import sys
+from dataclasses import dataclass
 
 from . import waveform
-from .figures import LOOP_SETTLED_S, report
-from .ngspice import SimulationError, fixture_deck, run
+from .figures import DRIFT_PERIODS, SETTLED_AT_S, drift_mhz, report
+from .ngspice import SimulationError, analysis_seconds, children_cpu_seconds, fixture_deck, run
 
 TARGET_HZ = 60e9
 START_CODE = 16
@@ -16,9 +17,9 @@ CODES = range(32)
 
 # The tester knows only the typical part. Until the model exists, its code table is the
 # straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
-# --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider,
-# L1 = 32.7 pH, 1.55 x 1.8 um bank units on a 4 um pitch, read after the loop has settled).
-TYPICAL_F_HZ = {0: 64.0584e9, 16: 59.1924e9, 31: 55.7340e9}
+# --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider and the
+# estimated wire loads, L1 = 31.85 pH, read after the loop has settled).
+TYPICAL_F_HZ = {0: 63.8612e9, 16: 59.1316e9, 31: 55.7615e9}
 
 
 def typical_line():
@@ -70,33 +71,58 @@ Bnoise_divider xdut.xdivider.m_p xdut.xdivider.m_n I=10u*v(divider_unit)
 
 .control
 save v(div_p) v(div_n)
-tran 0.1p {stop} 0 0.1p
+tran {step} {stop} 0 {step}
 let divided = v(div_p) - v(div_n)
 wrdata {name}.data divided
+rusage time
 .endc
 """
 
+STEP = "0.1p"
+READ_PERIODS = 60
 
-def measure(code, start=LOOP_SETTLED_S, periods=60):
-    """The tester's reading at one code: twice the divided output's frequency, once the amplitude loop has settled."""
+
+@dataclass
+class Reading:
+    """One reading of the tester: the LO frequency and its drift between the last two windows."""
+    frequency: float
+    drift_mhz: float
+    analysis_s: float
+
+
+def measure(code, start=SETTLED_AT_S, periods=READ_PERIODS):
+    """The tester's reading at one code: twice the divided output's frequency over its first
+    periods once the amplitude loop has settled, and the drift of the same output."""
     name = f"trim_code{code}"
-    stop = start + (periods + 8) / (TARGET_HZ / 2) * 1.15
-    folder = run(name, fixture_deck(f"trim measurement at code {code}", code, DECK.format(stop=f"{stop:.4g}", name=name)))
+
+    # The run covers the reading and the two drift windows of DRIFT_PERIODS LO periods
+    # (DRIFT_PERIODS divided periods), whichever is longer; the 15 % margin holds down to about 51 GHz.
+    stop = start + (max(periods, DRIFT_PERIODS) + 2) / (TARGET_HZ / 2) * 1.15
+    deck = DECK.format(step=STEP, stop=f"{stop:.4g}", name=name)
+    folder = run(name, fixture_deck(f"trim measurement at code {code}", code, deck))
+
     time, (divided,) = waveform.read(folder / f"{name}.data", 1)
-    return 2 * waveform.frequency(time, divided, start, periods=periods)
+    frequency = 2 * waveform.frequency(time, divided, start, periods=periods, first=True)
+    drift = 2 * drift_mhz(time, divided, start, DRIFT_PERIODS // 2)
+    return Reading(frequency, drift, analysis_seconds((folder / f"{name}.log").read_text()))
 
 
 def procedure(measure=measure):
     readings = {START_CODE: measure(START_CODE)}
-    code = first_step(readings[START_CODE])
+    code = first_step(readings[START_CODE].frequency)
     first = code
     if code not in readings:
         readings[code] = measure(code)
-    final = nearer_neighbour(readings[code], code)
+    final = nearer_neighbour(readings[code].frequency, code)
     if final not in readings:
         readings[final] = measure(final)
-    return {"error_mhz": (readings[final] - TARGET_HZ) / 1e6, "code": final, "first_step_code": first,
-            "f_start_ghz": readings[START_CODE] / 1e9, "f_final_ghz": readings[final] / 1e9}
+    figures = {"error_mhz": (readings[final].frequency - TARGET_HZ) / 1e6, "code": final, "first_step_code": first,
+               "f_start_ghz": readings[START_CODE].frequency / 1e9, "f_final_ghz": readings[final].frequency / 1e9}
+    for reading_code, reading in readings.items():
+        figures[f"drift_code{reading_code}_mhz"] = reading.drift_mhz
+    figures["drift_mhz"] = max(reading.drift_mhz for reading in readings.values())
+    figures["analysis_s"] = sum(reading.analysis_s for reading in readings.values())
+    return figures
 
 
 def main():
@@ -105,6 +131,7 @@ def main():
     except (SimulationError, waveform.WaveformError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
+    figures["cpu_s"] = children_cpu_seconds()
     report(figures)
     return 0
 

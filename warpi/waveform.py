@@ -9,6 +9,10 @@ class WaveformError(ValueError):
     pass
 
 
+class NotSettled(WaveformError):
+    pass
+
+
 def read(path, columns=None):
     """Time and each vector's values from a wrdata file.
 
@@ -62,12 +66,28 @@ def crossings(time, value, level=0.0, rising=True):
     return time[found] + share * (time[found + 1] - time[found])
 
 
-def frequency(time, value, start=None, stop=None, periods=100, level=0.0):
-    """Mean frequency over whole periods between rising crossings, at least the given number of them."""
+def frequency(time, value, start=None, stop=None, periods=100, level=0.0, first=False):
+    """Mean frequency over whole periods between rising crossings, at least the given number of them.
+
+    With first, exactly that number of periods from the first crossing after start."""
     times = crossings(*window(time, value, start, stop), level)
     if len(times) < periods + 1:
         raise WaveformError(f"only {max(len(times) - 1, 0)} whole periods between {start} and {stop} s, {periods} needed")
+    if first:
+        times = times[:periods + 1]
     return (len(times) - 1) / (times[-1] - times[0])
+
+
+def last_windows(time, value, start, periods=50, level=0.0):
+    """Frequencies of the last two windows of whole periods after start, the earlier one first.
+
+    Each window spans the given number of periods between interpolated rising crossings, and
+    the two share the crossing between them."""
+    times = crossings(*window(time, value, start), level)
+    if len(times) < 2 * periods + 1:
+        raise WaveformError(f"only {max(len(times) - 1, 0)} whole periods after {start:g} s, {2 * periods} needed for two windows")
+    times = times[-(2 * periods + 1):]
+    return periods / (times[periods] - times[0]), periods / (times[-1] - times[periods])
 
 
 def amplitude(time, value, start=None, stop=None):
@@ -123,3 +143,22 @@ def envelope(time, value, start=None, stop=None):
         raise WaveformError("too few cycles for an envelope")
     kept = (high_time >= low_time[0]) & (high_time <= low_time[-1])
     return high_time[kept], (high[kept] + numpy.interp(high_time[kept], low_time, low)) / 2
+
+
+def settling_time(times, envelope, final, band=0.02):
+    """Time from which the envelope stays within the band (a share of final) round the final amplitude.
+
+    The crossing into the band after the last sample outside it is interpolated. An envelope
+    that is outside the band at its last sample has not settled, and gives no time."""
+    times, envelope = numpy.asarray(times, float), numpy.asarray(envelope, float)
+    if final <= 0 or len(times) < 2:
+        raise WaveformError("need a positive final amplitude and at least two envelope points")
+    error = numpy.abs(envelope - final) - band * final
+    outside = numpy.nonzero(error > 0)[0]
+    if not len(outside):
+        return times[0]
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise NotSettled(f"the envelope is still {100 * abs(envelope[-1] / final - 1):.3g} % off its final amplitude at {times[-1]:.4g} s")
+    share = error[last] / (error[last] - error[last + 1])
+    return times[last] + share * (times[last + 1] - times[last])

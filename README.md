@@ -109,10 +109,10 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make sim CORNER=ss_0C_1v14` | runs the trim procedure at that corner, then the lo bench at the code it found |
-| `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run` on each configuration in signoff/ |
-| `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors |
-| `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing |
+| `make sim CORNER=ss_0C_1v14` | builds the netlists and layouts, runs the trim procedure at that corner, then the lo bench at the code it found |
+| `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run -j 5` on each configuration in signoff/ |
+| `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors, after the netlists and layouts |
+| `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing, after the netlists and layouts |
 | `make layout` | draws the core, bank and bias into build/layout/ |
 | `make -j4 crossings` | each block's shortest bench at the five crossing corners, outside CI |
 | `make -j2 mismatch` | the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at ss_0C_1v14 and ff_85C_1v26, outside CI |
@@ -126,16 +126,17 @@ CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
 
 | Bench | Deck | Figures |
 | --- | --- | --- |
-| lo | whole macro, noise-seeded: a settled run with en high from the start, then a run from en, 6 ns each at 0.2 ps | t90_ns (against the settled swing), swing_mv (settled), vce_peak_v, power_mw, divide_ratio, and the design review's figures: each collector's amplitude, the emitter's DC level, the tail current, the buffer transfer, vtail, en_buf's sag |
-| range | codes 0, 16 and 31 from a small kick, 6 ns at 0.1 ps, read from 4 ns once the amplitude loop has settled | f_code0_ghz, f_code16_ghz, f_code31_ghz, step_near_60ghz_mhz |
-| trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro, each reading 60 divided periods from 4 ns | error_mhz, code, first_step_code |
-| loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after |
+| lo | whole macro, noise-seeded: a settled run with en high from the start, then a run from an en edge at 0.1 ns, 6 ns each at 0.2 ps | t90_ns (against the settled swing), swing_mv (settled), vce_peak_v (the higher of both runs, with each run's own), settle_ns (the later of both runs, each from its start), drift_mhz of the settled run, power_mw, divide_ratio, and the design review's figures: each collector's amplitude, the emitter's DC level, the tail current, the buffer transfer, vtail, en_buf's sag |
+| range | codes 0, 16 and 31 enabled from the start with a small kick, 6.1 ns at 0.1 ps, read from 4 ns once the amplitude loop has settled | f_code0_ghz, f_code16_ghz, f_code31_ghz, drift_mhz (the frequency's change between the last two 50-period windows, each code's and the worst, own row range_drift), step_near_60ghz_mhz |
+| trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro, each reading 60 divided periods from 4 ns, enabled from the start, about 6.5 ns at 0.1 ps | error_mhz, code, first_step_code, drift_mhz (each reading's and the worst, own row trim_drift), cpu_s (its ngspice runs' CPU time) |
+| loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after, drift_mhz after the step |
 | transformer | the transformer model alone, AC at 60 GHz | q_l1, q_l2 at the corner's temperature |
-| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, with .noise | pn_1mhz_dbc (an estimate) |
+| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 runs two at a time, with .noise | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
 | bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
-| common_mode | equal 10 fC kick at both collectors, differential mode held at rest, so the loop holds the tail at its largest | cm_ratio, vtail_v |
+| common_mode | enabled from the start, equal 10 fC kick at both collectors at 0.1 ns, differential mode held at rest, so the loop holds the tail at its largest; refused while vtail still moves before the kick | cm_ratio, vtail_v, vtail_kick_v |
 | divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
 | buffer | the buffer alone into the mixer load | swing_mv, pulldown_min_ma, cin_ff |
+| every deck but the divider's | `rusage time` at the end of its .control | analysis_s, ngspice's analysis time, which is elapsed time and stands for CPU time while the runs in flight stay at or under the cores |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the noise
 current density at the tank comes from .noise at the enabled operating point and is combined
