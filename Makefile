@@ -89,10 +89,9 @@ build/mismatch/trim.%.log: build layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# signoff runs benches and corners side by side on the cores it is given, and the phase-noise
-# bench runs two ngspice of its own under each of its three corners, so 5 + 3 keep at most
-# eight runs in flight on an 8-core machine
-CHECK_CORES ?= 5
+# signoff runs benches and corners side by side, one run a core, and the phase-noise bench
+# runs its ngspice one at a time within its own slot, so the runs in flight stay at the cores
+CHECK_CORES ?= $(shell nproc)
 
 # build, test, then every configuration; SIGNOFF OPEN passes, FAIL and ERROR do not
 check: build layout test

@@ -218,15 +218,16 @@ figure stands in ``signoff/pending``.
      - One-run methods that inject all 16 phases or step all 32 codes read the loop's answer to
        the previous disturbance.
      - serious
-     - Dropped. Phase noise keeps 17 separate runs, each from an enable edge, run two at a time
-       in parallel.
+     - Dropped. Phase noise keeps 17 separate runs, enabled from the start until the start is
+       settled, each run one after another in its slot of the sign-off run.
      - phase_noise bench; the 0.2 ps against 0.1 ps comparison is not made yet.
    * - DR25
      - The CI budget could not be met by the plan's measures.
      - serious
      - Every deck prints ``analysis_s`` (ngspice's rusage) and the command benches ``cpu_s``;
-       ``make check`` runs signoff on 5 cores so that the phase-noise runs keep the runs in flight
-       at or under 8. The budget itself needs the settled start (DR20).
+       ``make check`` runs signoff on the machine's cores and the phase-noise bench runs its 17
+       runs one after another in its slot, so the runs in flight stay at the cores. The budget
+       itself needs the settled start (DR20).
      - each bench's ``analysis_s`` in the sign-off report, against the plan's table.
    * - DR26
      - The top level's wiring is in no bench.
