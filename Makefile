@@ -89,9 +89,10 @@ build/mismatch/trim.%.log: build layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# signoff runs benches and corners side by side, one run a core, and the phase-noise bench
-# runs its ngspice one at a time within its own slot, so the runs in flight stay at the cores
-CHECK_CORES ?= $(shell nproc)
+# signoff runs benches and corners side by side, one run a core, and the phase-noise bench runs
+# two ngspice of its own under each of its three corners, so three cores are kept for them and
+# the runs in flight stay at the cores
+CHECK_CORES ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n - 3 : 1 )))
 
 # build, test, then every configuration; SIGNOFF OPEN passes, FAIL and ERROR do not
 check: build layout test

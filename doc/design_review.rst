@@ -219,15 +219,15 @@ figure stands in ``signoff/pending``.
        the previous disturbance.
      - serious
      - Dropped. Phase noise keeps 17 separate runs, enabled from the start until the start is
-       settled, each run one after another in its slot of the sign-off run.
+       settled, run two at a time.
      - phase_noise bench; the 0.2 ps against 0.1 ps comparison is not made yet.
    * - DR25
      - The CI budget could not be met by the plan's measures.
      - serious
      - Every deck prints ``analysis_s`` (ngspice's rusage) and the command benches ``cpu_s``;
-       ``make check`` runs signoff on the machine's cores and the phase-noise bench runs its 17
-       runs one after another in its slot, so the runs in flight stay at the cores. The budget
-       itself needs the settled start (DR20).
+       ``make check`` runs signoff on three cores fewer than the machine has and the phase-noise
+       bench two runs at a time at each of its three corners, so the runs in flight stay at the
+       cores. The budget itself needs the settled start (DR20).
      - each bench's ``analysis_s`` in the sign-off report, against the plan's table.
    * - DR26
      - The top level's wiring is in no bench.

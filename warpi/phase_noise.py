@@ -35,10 +35,10 @@ STEP = "0.1p"
 # The reference runs on for the drift's two windows, with a 15 % margin below 60 GHz.
 REFERENCE_STOP_S = SETTLE_S + (2 * DRIFT_PERIODS + 2) / 60e9 * 1.15
 
-# Phase runs at once, each one single-threaded ngspice. signoff gives this bench one core at
-# each corner beside its other runs, so the runs go one at a time and the runs in flight stay
-# at the cores. WARPI_PN_WORKERS runs more at once when the bench runs alone.
-WORKERS = int(os.environ.get("WARPI_PN_WORKERS", "1"))
+# Phase runs at once, each one single-threaded ngspice. make check gives signoff three cores
+# fewer than the machine has, one more for each corner of this bench, so the runs in flight stay
+# at the cores. WARPI_PN_WORKERS overrides it while testing.
+WORKERS = int(os.environ.get("WARPI_PN_WORKERS", "2"))
 
 Run = namedtuple("Run", "time diff density analysis_s")
 

@@ -110,7 +110,7 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | Command | What it does |
 | --- | --- |
 | `make sim CORNER=ss_0C_1v14` | builds the netlists and layouts, runs the trim procedure at that corner, then the lo bench at the code it found |
-| `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run -j` with the machine's cores on each configuration in signoff/ |
+| `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run` on each configuration in signoff/, on three cores fewer than the machine has (the phase-noise bench runs two ngspice at each of its corners) |
 | `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors, after the netlists and layouts |
 | `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing, after the netlists and layouts |
 | `make layout` | draws the core, bank and bias into build/layout/ |
@@ -131,7 +131,7 @@ CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
 | trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro, each reading 60 divided periods from 4 ns, enabled from the start, about 6.5 ns at 0.1 ps | error_mhz, code, first_step_code, drift_mhz (each reading's and the worst, own row trim_drift), cpu_s (its ngspice runs' CPU time) |
 | loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after, drift_mhz after the step |
 | transformer | the transformer model alone, AC at 60 GHz | q_l1, q_l2 at the corner's temperature |
-| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 runs one after another, with .noise | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
+| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 runs two at a time, with .noise | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
 | bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
 | common_mode | enabled from the start, equal 10 fC kick at both collectors at 0.1 ns, differential mode held at rest, so the loop holds the tail at its largest; refused while vtail still moves before the kick | cm_ratio, vtail_v, vtail_kick_v |
 | divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
