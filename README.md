@@ -49,9 +49,13 @@ corners (see the table and `signoff/pending`).
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-8dbc323 (69 minutes on 8 cores, 527 CPU minutes, exit 0). Its circuits and benches are those of
-this commit, which adds only documents; the run gave the same figures as the one before it, on
-f632912. The core and the bank are simulated extracted (capacitance only) in every macro bench;
+8dbc323 (69 minutes on 8 cores, 527 CPU minutes, exit 0), before the top level's estimated wire
+loads went in and L1 moved from 32.7 to 31.85 pH. With the loads and the new L1, one range run at
+each corner (`signoff sim signoff/warpi.toml range`, extracted core and bank) gave 63.86, 59.13
+and 55.76 GHz at codes 0, 16 and 31 at tt_27C_1v20, 61.71 GHz at code 0 at ss_0C_1v14 and
+58.28 GHz at code 31 at ff_85C_1v26, so the range rows and centre_typical still hold; the other
+rows were not rerun with them before this was written. The lo bench now also takes peak Vce from
+its run with en high from the start, which gave 1.99 V at ff_85C_1v26, code 0 (one run). The core and the bank are simulated extracted (capacitance only) in every macro bench;
 the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
 own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
 against the specification's limit.
