@@ -769,6 +769,160 @@ in, pads attached and open. The margins are narrow: the slow corner fails again 
 the fast corner at 51 GHz. Runs: the divider deck's pads-attached transient at those points,
 then the divider bench at every corner.
 
+The divider's clock was too weak to cover the corners
+-----------------------------------------------------
+
+The divider bench, as it stood (66 GHz, 0.32 V, ``signoff sim CONFIG divider --corner CORNER``,
+bias and divider as schematics), read 2.486 at ff_wcs_85C_1v26, gave no figure at ss_85C_1v14
+(1.5 mV at the pads) and also missed ss_0C_1v14 (2.287).
+
+Cause: the followers could not drive the clocked tails. Each follower drove two tail gates
+through 74 fF, about 76 fF in all, and at 60 GHz its output impedance is near 100 ohm (the
+source and the HBT's base resistance seen through its current gain there). At tt_27C_1v20 the
+clock was about 50 mV at ck_p for 0.3 V at in_p and about 30 mV at the tail gates, so the
+latches divided as an injection-locked ring, around twice their free-running frequency. With no
+clock that frequency was 31.7 GHz at tt_27C_1v20, 25.5 GHz at ff_wcs_85C_1v26 and 45.7 GHz at
+ss_bcs_0C_1v14, mostly through the HBT corner. At ss_85C_1v14 the latches did not oscillate at
+all, because hot, with wcs HBTs and with about 0.55 mA in each tail while en_buf recovers, the
+hold pairs' loop gain was close to one. At 0.32 V the band ran from 50 to 70 GHz at
+tt_27C_1v20 and ended near 58 GHz at ff_wcs_85C_1v26 (2.055 at 60 GHz). These figures come
+from the exploration decks below.
+
+The core moves the same way, since it shares the HBTs and the cap_cmim: its code range is 52.25 to
+61.16 GHz at ff_wcs_85C_1v26 and 58.97 to 66.58 GHz at ss_bcs_0C_1v14 (the sign-off run's range
+rows and the range entry under Crossings). The divider therefore has to cover each corner's own
+range, not 53 to 67 GHz at every corner, which no sizing below reached. These ranges are from
+L1 = 32.7 pH, and with L1 = 31.85 pH and the estimated wire loads the ends at the three
+signed-off corners moved by 0.2 GHz at most.
+
+Attempts, in exploration decks of the bench's circuit with the tail currents and inner nodes
+saved (schematic, pads attached, 2.6 ns, 0.29 V unless noted). The points are the corners' range
+edges with 0.5 to 1 GHz to spare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first cut
+     - Result
+   * - track tails 28 um, hold tails 14 um
+     - 1.9992 at 66 GHz and 0.32 V at ff_wcs_85C_1v26, but ss_85C_1v14 does not regenerate (0.4 mV)
+   * - track tails 28 um, hold tails 20 um
+     - slow corners divide at their top, fast corners free-run at 41 to 47 GHz (1.306 at 58 GHz at ss_bcs_0C_1v14)
+   * - output pair Nx=1
+     - 1.9984 at 62.2 GHz at ff_wcs_85C_1v26, 2.444 at 61.9 GHz at ss_85C_1v14, 1.731 at 58 GHz at ss_bcs_0C_1v14
+   * - output pair Nx=1, hold tails 26 um
+     - fast corners divide, 2.497 at 62.2 GHz at ff_wcs_85C_1v26
+   * - output pair Nx=1, all tails 26 um
+     - every corner faster alike, 1.450 at 58 GHz at ss_bcs_0C_1v14
+   * - follower pull-downs AC-coupled from the other follower
+     - worse everywhere, 1.521 at 58 GHz at ss_bcs_0C_1v14, 2.219 at 62.2 GHz at ff_wcs_85C_1v26
+   * - an ideal 0.1 V clock at ck_p and ck_n in place of the followers
+     - divides at the four hardest points, so the clock is the limit
+   * - followers 34 um (1.4 mA), output pair 12 um
+     - 7 of 8 edges, 2.215 at 61.9 GHz at ss_85C_1v14
+   * - and loads of 0.9 um, tails 24 um, all four clocked
+     - 2.026 at 61.4 GHz at ss_85C_1v14
+   * - and 9 um coupling capacitors
+     - 2.151 at 61.9 GHz at ss_85C_1v14, with 4.76 against 5.14 mA there while en_buf recovers from the larger charge
+
+Fix: the hold tails take en_buf on their gates directly and are not clocked, so each follower
+drives one gate. The followers carry 1.45 mA (36 um), the track tails 0.91 mA (24 um), the hold
+tails 0.74 mA (20 um) and the output pair 0.58 mA (16 um, Nx=1), and the loads are 2 um by
+0.9 um (151 ohm), all at tt_27C_1v20 with en high. The track gates see 0.25 of the collector's
+swing at 60 GHz against 0.22 before (AC at the enabled operating point). In the exploration decks
+ss_85C_1v14 still divides at 64.5 GHz and ss_bcs_0C_1v14 at 54.5 GHz, and ff_0C_1v26 from 56
+GHz (1.937 at 54.5 GHz). Loads of 0.8 um let ff_0C_1v26 free-run at 57.4 GHz (1.862), 1.1 um
+stopped ss_85C_1v14 at 63.5 GHz (2.098), and 1 mA followers let ss_bcs_0C_1v14 free-run at
+57.5 GHz (1.527).
+
+The divider now draws 6.77 mA at tt_27C_1v20, 5.65 mA at ss_0C_1v14 and 7.85 mA at ff_85C_1v26 at
+its enabled operating point (5.93, 5.01 and 6.84 mA before). The bench's supply_ma reads less
+because en_buf is still recovering after 1.4 ns. The followers' input capacitance, enabled at 60
+GHz, is 9.40, 9.71 and 9.03 fF at those corners against 9.45, 9.61 and 9.25 fF, within 0.22 fF, so
+the range needs no re-centring. Their negative input conductance grew from -0.28 to -0.64 mS per
+collector at tt_27C_1v20 (-0.92 mS at ff_85C_1v26). The common_mode bench still reads 0.0029 to
+0.0038 at the three corners, codes 0 and 31 (``signoff sim signoff/warpi.toml common_mode --at
+code=0,31``, extracted core and bank). The divider's peak Vce is 0.86 V at ff_85C_1v26, 67 GHz,
+0.42 V, pads open (exploration deck). The pads' swing is about 21 mV peak differential at
+tt_27C_1v20 against 29 mV. In the lo bench (``signoff sim signoff/warpi.toml lo --corner CORNER
+--at code=CODE``, extracted core and bank) the macro divides at ss_0C_1v14 code 0 (61.67 GHz,
+1.9998), and power at tt_27C_1v20 code 31 is 28.72 mW. At tt_27C_1v20 code 13, the code that
+``make sim`` trims to, it divides by 1.99996 with 26.29 mW (25.2 mW before the rework).
+
+The bench now runs at 60 GHz and 0.29 V by default, since 66 GHz lies above the slow corners'
+own range, and for 2.8 ns, so that 51 GHz still gives 30 whole periods after 1.4 ns. It
+reports cin_ff and gin_ms with the divider enabled (cin_ff used to come from the operating point
+with en low, 6.3 fF at tt_27C_1v20) and prints analysis_s.
+
+The bench at its defaults (``signoff sim signoff/warpi.toml divider`` and ``signoff sim
+crossings/warpi_crossings.toml divider`` at each corner, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - divide_ratio
+     - divide_ratio_open
+     - t90_ns
+     - supply_ma
+     - off_current_ua
+   * - tt_27C_1v20
+     - 1.9995
+     - 1.9994
+     - 1.62
+     - 6.01
+     - 0.038
+   * - ss_0C_1v14
+     - 1.9995
+     - 1.9994
+     - 1.72
+     - 4.98
+     - 0.001
+   * - ff_85C_1v26
+     - 1.9995
+     - 1.9994
+     - 1.55
+     - 6.98
+     - 1.90
+   * - ss_85C_1v14
+     - 1.9995
+     - 1.9994
+     - 1.88
+     - 5.34
+     - 0.100
+   * - ff_0C_1v26
+     - 1.9994
+     - 1.9994
+     - 1.55
+     - 6.73
+     - 0.049
+   * - ff_85C_1v14
+     - 1.9996
+     - 1.9995
+     - 1.57
+     - 6.31
+     - 1.72
+   * - ss_bcs_0C_1v14
+     - 1.9995
+     - 1.9993
+     - 1.74
+     - 5.20
+     - 0.001
+   * - ff_wcs_85C_1v26
+     - 1.9996
+     - 1.9995
+     - 1.50
+     - 6.77
+     - 1.87
+
+Over each corner's own range with 0.7 to 1.5 GHz to spare (tt 55 and 65 GHz, ss_0C 52 and 63,
+ff_85C_1v26 57 and 67, ss_85C 51 and 62, ff_0C 58 and 68, ff_85C_1v14 57 and 67, ss_bcs 58 and
+68, ff_wcs 51 and 62, each with 60 GHz, at 0.29 and 0.42 V, ``--at fin=... --at ain=...``) all
+48 runs divide, from 1.9992 to 1.9997 with the pads attached or open. They ran on the 2.6 ns
+deck, where three of the 51 GHz runs had too few periods, so the four 51 GHz runs were made
+again at 2.8 ns. The
+slow-hot crossing is kept as the row divider_slow_hot.
+
 Crossings
 =========
 
@@ -806,9 +960,9 @@ at the five crossing corners:
      - 540 to 669 mV
      - 2.486, open 2.449
 
-Open. The divider's band is narrow (the slow corner fails again at 69 GHz and the fast one at
-51 GHz, see the divider's notes), and the hot slow crossing and the fast crossing with slow
-passives take it out of lock at some of the bench's points. Not analysed further yet.
+Closed. The followers clocked the latches too weakly for the divider's band to follow the
+corners. The cause, the attempts and the fix are in "The divider's clock was too weak to cover
+the corners" under Buffer and divider, and the slow-hot crossing is kept as a row.
 
 The range misses four of the five crossings
 -------------------------------------------

@@ -87,9 +87,7 @@ def test_lo_ratio_window_follows_the_settling():
 MEASURED = [path.stem for path in sorted(BENCHES.glob("*.sp"))]
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    reason="the divider's deck is kept by its own block and has no rusage lines yet", strict=False))
-    if name == "divider" else name for name in MEASURED])
+@pytest.mark.parametrize("name", MEASURED)
 def test_every_deck_prints_its_analysis_time(name):
     text = deck(name)
     control = text[text.index(".control"):text.index(".endc")]
