@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench layout crossings amplitude mismatch clean
+.PHONY: all build test check sim trim bench layout crossings amplitude mismatch power-up clean
 
 all: build
 
@@ -44,8 +44,19 @@ CROSSINGS := ss_85C_1v14 ff_0C_1v26 ff_85C_1v14 ss_bcs_0C_1v14 ff_wcs_85C_1v26
 CROSSING_BENCHES := bias buffer divider range
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-crossings: $(CROSSING_RUNS)
-	@grep -h "^row\|^[a-z_]* [a-z0-9_]*[CV][0-9]" $(CROSSING_RUNS)
+# and the lo bench, both its runs, at the crossings and codes where the start is hardest:
+# the slow corners at code 31 (least loop gain) and the fast, 85 C, 1.26 V corner at both ends
+CROSSING_LO := ss_bcs_0C_1v14.31 ff_wcs_85C_1v26.0 ff_wcs_85C_1v26.31 ss_85C_1v14.31
+CROSSING_LO_RUNS := $(CROSSING_LO:%=build/crossings/lo.%.log)
+
+crossings: $(CROSSING_RUNS) $(CROSSING_LO_RUNS)
+	@grep -h "^row\|^[a-z_]* [a-z0-9_]*[CV][0-9]" $(CROSSING_RUNS) $(CROSSING_LO_RUNS)
+
+build/crossings/lo.%.log: build layout
+	@mkdir -p build/crossings
+	@corner=$$(echo $* | cut -d. -f1); code=$$(echo $* | cut -d. -f2); \
+	signoff sim crossings/warpi_crossings.toml lo --corner $$corner --at code=$$code --out build/crossings/lo.$* >$@ 2>&1; \
+	grep -q "^lo $$corner" $@ || { tail -n 5 $@; echo "no figures from lo at $$corner, code $$code"; exit 1; }
 
 build/crossings/%.log: build layout
 	@mkdir -p build/crossings
@@ -68,7 +79,7 @@ build/amplitude/%.log: build layout
 	grep -q "^lo $$corner" $@ || { tail -n 5 $@; echo "no figures from lo at $$corner, code $$code"; exit 1; }
 
 # the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at the slow and
-# fast corners, outside CI: make -j2 mismatch
+# fast corners, outside CI: make mismatch (each target runs five at a time)
 MISMATCH_CORNERS := ss_0C_1v14 ff_85C_1v26
 MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),build/mismatch/lo.$(corner).log build/mismatch/trim.$(corner).log)
 
@@ -84,6 +95,13 @@ build/mismatch/trim.%.log: build layout
 	@mkdir -p build/mismatch
 	signoff sim $(SIGNOFF_CONFIG) trim --corner $* --samples 5 -j 5 --out build/mismatch/trim.$* >$@ 2>&1; \
 	grep -q "^trim $*" $@ || { tail -n 5 $@; echo "no figures from trim at $*"; exit 1; }
+
+# the supply ramping from 0 to 1.26 V in 20 ns with en tied to it, at the fast, 85 C corner and
+# code 0 where the swing is largest, outside CI: make power-up
+power-up: build layout
+	@mkdir -p build
+	signoff sim $(SIGNOFF_CONFIG) power_up --corner ff_85C_1v26 --at code=0 --out build/power_up 2>&1 | tee build/power_up.log
+	@grep -q "^power_up ff_85C_1v26" build/power_up.log || { echo "no figures from power_up"; exit 1; }
 
 # unit tests of the measurement code
 test:

@@ -31,11 +31,12 @@ Cmix_p mix_p 0 30f
 Rmix_n lo_n mix_n 20
 Cmix_n mix_n 0 30f
 
-* tester pads
+* tester pads; rterm=1e12 leaves them open, as in service after trim
+.param rterm=50
 Cpad_p div_p 0 60f
-Rterm_p div_p vdd 50
+Rterm_p div_p vdd {rterm}
 Cpad_n div_n 0 60f
-Rterm_n div_n vdd 50
+Rterm_n div_n vdd {rterm}
 
 .include ../spice/warpi.spice
 Xdut vdd 0 iref en code4 code3 code2 code1 code0 lo_p lo_n div_p div_n warpi

@@ -1,6 +1,8 @@
 Warpi range bench: oscillation frequency at codes 0, 16 and 31
 .param vdd=1.2
 .param code=16
+.param max_step=0.1e-12
+.csparam max_step_s={max_step}
 .include fixture.spice
 
 * Enabled from the start. After an enable edge the loop's start rings for longer than it does
@@ -19,7 +21,7 @@ foreach step 0 16 31
   alterparam code=$step
   reset
   save v(xdut.c_p) v(xdut.c_n)
-  tran 0.1p 6.1n 0 0.1p
+  tran $&max_step_s 6.1n 0 $&max_step_s
   let diff = v(xdut.c_p) - v(xdut.c_n)
   wrdata range_code{$step}.data diff
 

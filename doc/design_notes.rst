@@ -996,6 +996,69 @@ Open. The passives' corner moves the range more than the transistors' does, and 
 leaves only about 0.6 GHz over the three sign-off corners (see above), so a wider bank is needed
 before the crossings can hold. These cases are listed in ``signoff/pending``.
 
+The lo bench at the crossings
+-----------------------------
+
+The lo bench is in `make crossings` at the cases where the start and the set point are hardest
+(``make build/crossings/lo.CORNER.CODE.log``, extracted core and bank, schematic bias, buffer and
+divider, one run each, both of the bench's runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - peak Vce, settled run / enable run
+     - settle_ns
+     - t90_ns
+     - LO swing
+     - tail
+   * - ss_bcs_0C_1v14, 31
+     - 1.714 / 1.370 V
+     - 3.71
+     - 1.80
+     - 413 mV
+     - 4.5 mA
+   * - ff_wcs_85C_1v26, 0
+     - 1.885 / 1.725 V
+     - 4.27
+     - 0.94
+     - 682 mV
+     - 5.3 mA
+   * - ff_wcs_85C_1v26, 31
+     - 1.642 / 1.587 V
+     - not settled by 6 ns
+     - 1.74
+     - 670 mV
+     - 13.1 mA
+   * - ss_85C_1v14, 31
+     - 1.372 / 1.350 V
+     - 5.06
+     - 3.66
+     - 440 mV
+     - 10.7 mA
+
+Every run divides (1.9998 to 2.0000). Open. The peak Vce and settling misses are the start's
+(The loop's start without overshoot). The t90 of 3.66 ns at ss_85C_1v14, code 31 misses the
+specification's 3 ns: hot, slow transistors at 1.14 V need a 10.7 mA tail there, and the loop
+reaches it slowly. The swing at ss_bcs_0C_1v14 (413 mV, plan 450 mV) is DR23's set point, which
+still follows the rppd sheet. At ff_wcs_85C_1v26, code 31 the loop holds 13.1 mA in the tail and
+the macro draws 39.9 mW (the power row is judged at typical). Each miss is listed in
+``signoff/pending``.
+
+A supply ramp with en tied high
+-------------------------------
+
+``make power-up`` ramps the supply from 0 to 1.26 V in 20 ns with en tied to it through 1 kohm
+and the reference current ramping alongside, at ff_85C_1v26, code 0 (``signoff sim
+signoff/warpi.toml power_up --corner ff_85C_1v26 --at code=0``, extracted core and bank,
+schematic bias, buffer and divider, one run of 26 ns, 1194 s of analysis). The core starts
+only at 20.7 ns, with the supply at 1.2595 V. vtail follows the supply up slowly (0.47 V at
+20 ns) and is still rising when the oscillation appears (0.533 V at 20.7 ns), so the amplitude
+jumps to 0.72 V single-ended at 21 ns and the peak Vce reaches 1.804 V (plan 1.45 V). The loop
+then pulls vtail to 0.38 V, where the oscillation almost dies (28 mV at 22 ns), and rings
+until about 25 ns before it settles at 373 mV single-ended and 1.39 V peak Vce. Open. It is the same fault as the start from en high at the
+operating point (The loop's start without overshoot), and it is listed in ``signoff/pending``.
+
 Mismatch
 ========
 
@@ -1039,8 +1102,13 @@ replica's 360 ohm emitter resistor). Worst figures over the six runs at each poi
 Open. Sample 2 at ss code 0 misses the divide row. As in the nominal part before the replica's
 emitter resistor, the divider at 61.8 GHz slips in the loop's start-up ring. Its divided periods
 stretch to 43.9 and 42.1 ps between 3.0 and 3.3 ns, where the LO dips to 0.87 V peak-to-peak,
-and run at 32.3 ps after that, but the ratio window (the last 3 ns of the 6 ns run) takes them in. It stays a listed
-miss in ``signoff/pending``.
+and run at 32.3 ps after that, but the ratio window (the last 3 ns of the 6 ns run) takes them in.
+
+Closed with the reworked divider ("The divider's clock was too weak to cover the corners"). The
+same five samples at ss_0C_1v14, code 0 (``signoff sim signoff/warpi.toml lo --corner
+ss_0C_1v14 --at code=0 --samples 5``, extracted core and bank, L1 = 31.85 pH with the wire
+loads) all divide, 1.99982 to 1.99996 and sample 2 at 1.99995. Their LO swing is 427 to 481 mV
+and their peak Vce 1.77 to 1.80 V, which is the start's (pending vce_peak).
 
 The trim held in mismatch at both corners
 -----------------------------------------
@@ -1069,6 +1137,17 @@ Every sample is within the ±200 MHz row. The slow corner keeps the thin margin 
 part (see "Trim landed two codes off at the slow corner"): its worst sample, +173.46 MHz, is
 27 MHz inside the row, and one sample lands below 60 GHz (-19.35 MHz). The model's code slope,
 which the procedure is to take its step from, is not built yet.
+
+The trimmed frequency holds with the divider's pads open
+--------------------------------------------------------
+
+Record, not a failure. The trim reads the divided output with the tester's 50 ohm terminations
+attached, and in service the pads are open. The lo bench at the code that ``make sim`` trims to
+at tt_27C_1v20 (code 13), once with the terminations and once without (``signoff sim
+signoff/warpi.toml lo --corner tt_27C_1v20 --at code=13 --at rterm=1e12``, extracted core and
+bank), read 59.8738 and 59.8737 GHz, so opening the pads moves the LO by about 0.1 MHz. The
+divider still divides with the pads open (1.99995), and swing and power are unchanged (538 mV,
+26.29 mW).
 
 Top-level wiring
 ================

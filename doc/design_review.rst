@@ -199,8 +199,9 @@ figure stands in ``signoff/pending``.
        from an enable edge and read after ``SETTLED_S``, which is 4 ns while the loop still
        rings. The common-mode bench keeps the enabled operating point, where the loop holds the
        tail at its largest. The fix of the start itself is DR20's.
-     - lo bench's ``vce_peak_settled_v`` and ``vce_peak_enable_v``. The supply ramp with en tied
-       high was not run.
+     - lo bench's ``vce_peak_settled_v`` and ``vce_peak_enable_v``; ``make power-up``, the
+       supply ramp with en tied high, run once outside CI: 1.804 V, listed in
+       ``signoff/pending``.
    * - DR22
      - Settled to 2 % of the envelope is too loose for a frequency reading.
      - serious
@@ -213,7 +214,9 @@ figure stands in ``signoff/pending``.
        with the resistor that flatters its row.
      - serious
      - Open. Not built: the set current is still an IREF copy in Rset.
-     - ``make crossings`` with the lo bench, not run yet (``signoff/pending``).
+     - ``make crossings`` runs the lo bench at ss_bcs_0C_1v14 code 31, ff_wcs_85C_1v26 codes 0
+       and 31 and ss_85C_1v14 code 31: LO swing 413 mV at ss_bcs_0C_1v14 and peak Vce up to
+       1.885 V at ff_wcs_85C_1v26, listed in ``signoff/pending`` (crossings_lo).
    * - DR24
      - One-run methods that inject all 16 phases or step all 32 codes read the loop's answer to
        the previous disturbance.

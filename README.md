@@ -99,9 +99,9 @@ on the extracted cell, at the three corners); the areas are those of the layouts
 Their pictures, made by layout/png.py from the built layouts, are doc/warpi_core.png,
 doc/warpi_bank.png and doc/warpi_bias.png.
 
-The divider and buffer decks
-are design benches that no row uses, so the sign-off run leaves them out;
-`make bench BENCH=divider CORNER=...` runs them. The crossings of the specification's ranges, the
+The buffer deck is a design bench that no row uses, so the sign-off run leaves it out, and the
+divider's deck runs there only at the slow-hot crossing (the row divider_slow_hot);
+`make bench BENCH=divider CORNER=...` runs either at any corner. The crossings of the specification's ranges, the
 amplitude table and the mismatch runs are make targets outside CI. Each has been run once; the
 figures, misses too, are in the design notes, and the misses stand in `signoff/pending`.
 
@@ -118,8 +118,9 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors, after the netlists and layouts |
 | `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing, after the netlists and layouts |
 | `make layout` | draws the core, bank and bias into build/layout/ |
-| `make -j4 crossings` | each block's shortest bench at the five crossing corners, outside CI |
-| `make -j2 mismatch` | the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at ss_0C_1v14 and ff_85C_1v26, outside CI |
+| `make -j4 crossings` | each block's shortest bench at the five crossing corners, and the lo bench at the four hardest corner and code pairs, outside CI |
+| `make power-up` | the supply ramping from 0 to 1.26 V in 20 ns with en tied to it, at ff_85C_1v26 code 0, outside CI |
+| `make mismatch` | the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at ss_0C_1v14 and ff_85C_1v26, outside CI, five runs at a time |
 | `make -j4 amplitude` | the lo bench's core figures at codes 0, 8, 16, 24 and 31 at three corners, outside CI |
 | `make test` | the unit tests of the measurement code |
 
