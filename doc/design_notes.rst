@@ -1138,6 +1138,38 @@ part (see "Trim landed two codes off at the slow corner"): its worst sample, +17
 27 MHz inside the row, and one sample lands below 60 GHz (-19.35 MHz). The model's code slope,
 which the procedure is to take its step from, is not built yet.
 
+The 0.1 ps time step costs 9 to 19 MHz
+--------------------------------------
+
+The range bench at tt_27C_1v20 was run once at its 0.1 ps step and once at 0.05 ps
+(``signoff sim signoff/warpi.toml range --corner tt_27C_1v20 --at max_step=0.05e-12``,
+extracted core and bank, the reworked divider, L1 = 31.85 pH with the wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0.1 ps
+     - 0.05 ps
+     - change
+   * - 0
+     - 63.698 GHz
+     - 63.717 GHz
+     - 0.030 %
+   * - 16
+     - 59.032 GHz
+     - 59.041 GHz
+     - 0.015 %
+   * - 31
+     - 55.696 GHz
+     - 55.708 GHz
+     - 0.022 %
+
+Open. The plan asks for less than 0.01 %. At 0.1 ps the frequency reads 9 to 19 MHz low, which
+comes out of the trim's 200 MHz window, and 0.05 ps cost 1812 s of analysis against 1031 s,
+which the sign-off run cannot afford until the settled start shortens the benches. The benches
+keep 0.1 ps, and the case is listed in ``signoff/pending``.
+
 The trimmed frequency holds with the divider's pads open
 --------------------------------------------------------
 

@@ -49,7 +49,8 @@ figure stands in ``signoff/pending``.
      - range bench at every corner: 65.53, 59.81 and 55.49 GHz at tt_27C_1v20, code 0 at
        63.49 GHz at ss_0C_1v14 and code 31 at 58.03 GHz at ff_85C_1v26. The step near 60 GHz is
        319 MHz at typical but 385 MHz at ss_0C_1v14, over the 350 MHz that the plan allows
-       (pending).
+       (pending). Halving the time step to 0.05 ps at tt_27C_1v20 moved f0 by 0.015 to 0.030 %,
+       over the 0.01 % asked (pending range_halved_step).
    * - DR5
      - One fitted scalar could not give the model's 0.3 % and its slope misled the trim.
      - serious

@@ -19,7 +19,7 @@ CODES = range(32)
 # straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
 # --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider and the
 # estimated wire loads, L1 = 31.85 pH, read after the loop has settled).
-TYPICAL_F_HZ = {0: 63.8612e9, 16: 59.1316e9, 31: 55.7615e9}
+TYPICAL_F_HZ = {0: 63.698e9, 16: 59.032e9, 31: 55.696e9}
 
 
 def typical_line():

@@ -50,11 +50,12 @@ corners (see the table and `signoff/pending`).
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
 8dbc323 (69 minutes on 8 cores, 527 CPU minutes, exit 0), before the top level's estimated wire
-loads went in and L1 moved from 32.7 to 31.85 pH. With the loads and the new L1, one range run at
-each corner (`signoff sim signoff/warpi.toml range`, extracted core and bank) gave 63.86, 59.13
-and 55.76 GHz at codes 0, 16 and 31 at tt_27C_1v20, 61.71 GHz at code 0 at ss_0C_1v14 and
-58.28 GHz at code 31 at ff_85C_1v26, so the range rows and centre_typical still hold; the other
-rows were not rerun with them before this was written. The lo bench now also takes peak Vce from
+loads went in, L1 moved from 32.7 to 31.85 pH and the divider was reworked. With all three, one
+range run at tt_27C_1v20 and ss_0C_1v14 (`signoff sim signoff/warpi.toml range`, extracted core
+and bank) gave 63.70, 59.03 and 55.70 GHz at codes 0, 16 and 31 at tt_27C_1v20 and 61.64 GHz at
+code 0 at ss_0C_1v14. Code 31 at ff_85C_1v26 gave 58.28 GHz before the divider's rework, which
+lowered the other corners by 0.07 to 0.16 GHz. So the range rows and centre_typical still hold;
+the other rows were not rerun with these changes before this was written. The lo bench now also takes peak Vce from
 its run with en high from the start, which gave 1.99 V at ff_85C_1v26, code 0 (one run). The core and the bank are simulated extracted (capacitance only) in every macro bench;
 the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
 own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
