@@ -1415,9 +1415,21 @@ Attempts
      - The start level at the DC operating point lands inside every window above: 0.431 and
        0.541 V at ff codes 0 and 31, 0.575 and 0.675 V at ss. From en high at ff the peak Vce is
        1.424 V at code 0 and 1.417 V at code 31 (from 1.955 and 1.818 V with the wake alone),
-       but after the wake the loop settles slowly: at 3.5 ns the envelope is still moving at
-       every case, ss code 0 takes 3.0 ns to 90 %, and ss code 31 from the edge reaches 90 % at
-       2.82 ns and its divider reads 2.0214.
+       but from the enable edge the start buffer overshoots to 0.58 to 0.67 V of vtail and the
+       peak Vce reaches 1.759 V at code 0 and 1.721 V at code 31. After the wake the loop
+       settles slowly: at 3.5 ns the envelope is still moving at every case, ss code 0 takes
+       3.0 ns to 90 %, and ss code 31 from the edge reaches 90 % at 2.82 ns and its divider
+       reads 2.0214.
+   * - Attempt C, on the current top (wire loads, L1 = 31.85 pH): B's start level with a
+       follower that copies the tail's gate drive, a wake comparator with a Schmitt trigger
+       reset while en is low, the error amplifier's output parked near vtail while it sleeps,
+       and a differential kick of about 2 fF into each collector as vtail rises. Ten variants,
+       43 runs of 3.5 ns
+     - Peak Vce at ff meets 1.45 V in both runs (code 0 1.405 and 1.401 V, code 31 1.401 and
+       1.442 V), and ff code 31 settles in 1.60 ns from en high (2.36 ns from the edge). ff code
+       0 still rings with a period near 1.3 ns, and at ss the start fails: from the edge neither
+       code 0 nor code 31 oscillates within 3.5 ns (ss code 0 divides 2.079), and from en high
+       code 31 reaches 90 % only at 3.12 ns. The cut adds about 50 devices to the bias's 46.
 
 Two causes remain. The detector reads only about 25 mV more at 80 mV of amplitude than at none,
 so a wake threshold low enough for ss code 31 (whose start level gives 100 to 150 mV) is close
@@ -1428,3 +1440,18 @@ has to cover. The next cut should give the wake a sharp threshold with a little 
 and start nearer the settled level at ss, for example by taking the start level's corner shift
 from the replica HBT, whose emitter follows the core's. The macro keeps the second cut's loop
 until then, and the measuring benches read 4 ns after their enable edge.
+
+Attempt C showed three more causes. A start level that lets ss code 31 oscillate (about 0.654 V
+at the least, 293 mV of amplitude only at 0.727 V) needs a code step of about +137 mV at ss but
+at most +109 mV at ff, and a level from a diode over an rppd scales its code step the wrong way
+with the corner, while the follower's own offset (+15 to +28 mV at ff, 0 to -25 mV at ss)
+narrows the spread further. At ss, code 31, the error amplifier's tail sits at 1.07 V on a
+1.14 V supply and its pair splits only 60 to 40 with 106 mV between det_s and rep, so it pulls
+vtail up at about 0.07 V/ns, which is also why the second cut starts slowly at ss. And the
+comparator on a tap of Rset reads the detector 0.5 to 0.8 ns late while the set current
+recovers from its sink's triode state. The kick fires when vtail passes 0.3 to 0.4 V, well
+before the ss core can oscillate, and its two capacitors would lower the range (not
+simulated). A stronger pull-down was not built, because the loop already undershoots after
+the wake (ff code 0, 371 to 181 mV). The next cut needs a start level whose code step grows at
+the slow corner (for example a triode replica of the tail with its drain at the emitter's
+level), an error amplifier with headroom at 1.14 V, and a wake read from the detector itself.

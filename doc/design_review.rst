@@ -188,8 +188,10 @@ figure stands in ``signoff/pending``.
      - serious
      - Open. A start level that follows the code and the corner, and an error amplifier that
        wakes only once an amplitude is detected, were built in prototype decks (design notes,
-       The loop's start without overshoot); they bring peak Vce to 1.42 V at ff but the loop
-       then settles too slowly, so the macro keeps the second cut's loop.
+       The loop's start without overshoot); they bring peak Vce to 1.42 V at ff from en high
+       but not from the edge, and the loop then settles too slowly. A third cut meets 1.45 V at
+       ff in both runs but does not start at ss from the edge, so the macro keeps the second
+       cut's loop.
      - lo bench's ``vce_peak_v`` (both runs), ``settle_ns`` and ``t90_ns``; ``vce_peak`` stays
        in ``signoff/pending``.
    * - DR21
