@@ -1170,6 +1170,38 @@ comes out of the trim's 200 MHz window, and 0.05 ps cost 1812 s of analysis agai
 which the sign-off run cannot afford until the settled start shortens the benches. The benches
 keep 0.1 ps, and the case is listed in ``signoff/pending``.
 
+The phase-noise step
+--------------------
+
+Record, not a failure. The plan lets the phase-noise bench use 0.2 ps once it reads within
+0.05 dB of 0.1 ps at tt. The sign-off run of f07ca03 (0.1 ps) and one ``WARPI_PN_STEP=0.2p
+signoff sim signoff/warpi.toml phase_noise --corner CORNER`` run at each corner (extracted core
+and bank, same tree) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 ps
+     - 0.2 ps
+     - CPU, 0.1 / 0.2 ps
+   * - tt_27C_1v20
+     - -85.913 dBc/Hz
+     - -85.885 dBc/Hz
+     - 5663 / 2623 s
+   * - ss_0C_1v14
+     - -86.510 dBc/Hz
+     - -86.476 dBc/Hz
+     - 5734 / 3643 s
+   * - ff_85C_1v26
+     - -84.849 dBc/Hz
+     - -84.822 dBc/Hz
+     - 6635 / 3549 s
+
+The 0.2 ps runs at ss and ff went four at a time on a busy machine, so their CPU time is high.
+The estimate moves by 0.034 dB at most, so the bench now runs at 0.2 ps. The reference run's
+frequency reads about 20 MHz lower at 0.2 ps, which the estimate does not use as a figure.
+
 The trimmed frequency holds with the divider's pads open
 --------------------------------------------------------
 

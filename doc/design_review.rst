@@ -226,7 +226,8 @@ figure stands in ``signoff/pending``.
      - serious
      - Dropped. Phase noise keeps 17 separate runs, enabled from the start until the start is
        settled, run two at a time.
-     - phase_noise bench; the 0.2 ps against 0.1 ps comparison is not made yet.
+     - phase_noise bench at 0.2 ps, within 0.034 dB of 0.1 ps at all three corners (design
+       notes, The phase-noise step).
    * - DR25
      - The CI budget could not be met by the plan's measures.
      - serious

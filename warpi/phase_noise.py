@@ -29,9 +29,9 @@ AFTER_S = 0.3e-9
 RETRY_SHIFT_S = 0.05e-12
 OFFSET_HZ = 1e6
 
-# 0.2 ps only once a run at tt has shown the estimate within 0.05 dB of 0.1 ps;
-# WARPI_PN_STEP makes that comparison run
-STEP = os.environ.get("WARPI_PN_STEP", "0.1p")
+# 0.2 ps reads within 0.05 dB of 0.1 ps at all three corners (design notes, The phase-noise
+# step); WARPI_PN_STEP=0.1p runs that comparison again
+STEP = os.environ.get("WARPI_PN_STEP", "0.2p")
 
 # The reference runs on for the drift's two windows, with a 15 % margin below 60 GHz.
 REFERENCE_STOP_S = SETTLE_S + (2 * DRIFT_PERIODS + 2) / 60e9 * 1.15

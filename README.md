@@ -49,44 +49,48 @@ corners (see the table and `signoff/pending`).
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-8dbc323 (69 minutes on 8 cores, 527 CPU minutes, exit 0), before the top level's estimated wire
-loads went in, L1 moved from 32.7 to 31.85 pH and the divider was reworked. With all three, one
-range run at tt_27C_1v20 and ss_0C_1v14 (`signoff sim signoff/warpi.toml range`, extracted core
-and bank) gave 63.70, 59.03 and 55.70 GHz at codes 0, 16 and 31 at tt_27C_1v20 and 61.64 GHz at
-code 0 at ss_0C_1v14. Code 31 at ff_85C_1v26 gave 58.28 GHz before the divider's rework, which
-lowered the other corners by 0.07 to 0.16 GHz. So the range rows and centre_typical still hold;
-the other rows were not rerun with these changes before this was written. The lo bench now also takes peak Vce from
-its run with en high from the start, which gave 1.99 V at ff_85C_1v26, code 0 (one run). The core and the bank are simulated extracted (capacitance only) in every macro bench;
-the bias, buffer and divider are schematics there, and the drawn bias is judged extracted in its
-own configuration. The lo and loop rows take the worse of codes 0 and 31. "met" and "missed" are
-against the specification's limit.
+f07ca03 (121 minutes on 8 cores, 717 CPU minutes, exit 0, SIGNOFF OPEN). The core and the bank
+are simulated extracted (capacitance only) in every macro bench, with the estimated top-level
+wire loads; the bias, buffer and divider are schematics there, and the drawn bias is judged
+extracted in its own configuration. The lo and loop rows take the worse of codes 0 and 31, and
+the lo bench takes peak Vce over its run with en high from the start and its enable run. "met"
+and "missed" are against the specification's limit, and the drift rows are the project's own.
+The phase-noise bench ran at 0.1 ps there and now runs at 0.2 ps, which gave -85.89, -86.48 and
+-84.82 dBc/Hz at the three corners (one `signoff sim` run each, 0.03 dB or less from the table).
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 |
 | --- | --- | --- | --- | --- |
-| range_top | at least 61.5 GHz | 64.06 met | 61.85 met | 66.21 met |
-| range_bottom | at most 58.5 GHz | 55.73 met | 53.26 met | 58.31 met |
-| centre_typical | 59 to 61 GHz at tt | 59.19 met |  |  |
-| trim_error | within 200 MHz | +16.06 met | +175.6 met | +30.81 met |
-| trim_error_mismatch | within 200 MHz, 5 samples at tt | -120.8 to +135.6 met |  |  |
-| phase_noise | at most -84 dBc/Hz (estimate) | -85.24 met | -86.16 met | -84.14 met |
-| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -85.24 missed |  |  |
-| startup | at most 3 ns | 1.109 to 1.356 met | 1.694 to 2.638 met | 0.892 to 0.982 met |
-| lo_swing | at least 400 mV | 532.8 to 570.6 met | 451.3 to 457.1 met | 602.0 to 657.6 met |
-| vce_peak | at most 1.5 V at ff |  |  | 1.625 to 1.733 missed |
-| power | at most 32 mW at tt | 23.05 to 27.61 met |  |  |
-| divides | 1.995 to 2.005 | 2.000 met | 1.999 to 2.000 met | 2.000 met |
+| range_top | at least 61.5 GHz | 63.70 met | 61.64 met | 65.68 met |
+| range_bottom | at most 58.5 GHz | 55.70 met | 53.31 met | 58.12 met |
+| centre_typical | 59 to 61 GHz at tt | 59.03 met |  |  |
+| trim_error | within 200 MHz | +105.07 met (code 12) | +18.40 met (code 5) | -12.84 met (code 22) |
+| trim_error_mismatch | within 200 MHz, 5 samples at tt | -71.04 to +107.45 met |  |  |
+| phase_noise | at most -84 dBc/Hz (estimate) | -85.91 met | -86.51 met | -84.85 met |
+| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -85.91 missed |  |  |
+| startup | at most 3 ns | 1.088 to 1.355 met | 1.652 to 2.729 met | 0.863 to 0.973 met |
+| lo_swing | at least 400 mV | 532.5 to 561.0 met | 450.9 to 456.5 met | 601.9 to 654.0 met |
+| vce_peak | at most 1.5 V at ff |  |  | 1.857 to 1.980 missed |
+| power | at most 32 mW at tt | 24.23 to 28.72 met |  |  |
+| divides | 1.995 to 2.005 | 1.9999 to 2.0001 met | 1.9998 met | 1.9999 met |
+| divider_slow_hot | 1.995 to 2.005 at ss, 85 C (own row) |  | 1.9995 met |  |
 | bias_startup | at most 20 ns | 17.80 to 17.86 met | 18.68 to 18.72 met | 16.87 to 16.95 met |
-| amplitude_loop_stability | at most 20 % | 10.10 to 10.72 met | 10.53 to 11.68 met | 11.42 to 12.17 met |
-| common_mode_decays | below 1 (own row) | 0.0017 met | 3.1e-06 met | 0.0014 met |
+| amplitude_loop_stability | at most 20 % | 10.45 to 11.13 met | 10.27 to 11.82 met | 12.02 to 12.72 met |
+| common_mode_decays | below 1 (own row) | 0.0038 met | 0.0029 to 0.0030 met | 0.0029 to 0.0031 met |
+| range_drift | at most 5 MHz (own row) | 6.07 missed | 10.96 missed | 13.02 missed |
+| trim_drift | at most 5 MHz (own row) | 5.34 missed | 6.68 missed | 8.61 missed |
+| phase_noise_drift | at most 5 MHz (own row) | 5.82 missed | 3.56 met | 7.27 missed |
 | model_agreement | at most 0.3 % | not built | not built | not built |
 | drift_stretch | within 300 MHz, stretch | not built | | |
 
-Trim at ss_0C_1v14 has the least margin. Its first step, from the typical code table scaled by
-the code-16 reading, went to code 4, and its one move to code 5 (60.18 GHz), while code 6 would
-have been nearer. The model's code slope, once it exists, is meant to give that first step.
+The missed rows are the loop's start (design notes, The loop's start without overshoot) and
+stand in `signoff/pending`. Trim's first step comes from the typical code table scaled by the
+code-16 reading, and its one move goes to the neighbour that is predicted nearer. At
+tt_27C_1v20 it stays at code 12 (+105 MHz), which leaves the least margin in this run. The
+model's code slope, once it exists, is meant to give that first step.
 The same trim in five fixed-seed mismatch samples, run once outside CI (the trim half of
 `make mismatch`), lands within -19.35 to +173.46 MHz at ss_0C_1v14 and -93.57 to +38.48 MHz at
-ff_85C_1v26 (extracted core and bank; the design notes, Mismatch, hold the runs).
+ff_85C_1v26 (extracted core and bank, before the wire loads and the divider's rework; the
+design notes, Mismatch, hold the runs).
 
 The drawn cells, each signed off in its own configuration in the same run (DRC, LVS and one row
 on the extracted cell, at the three corners); the areas are those of the layouts that run built:
@@ -137,7 +141,7 @@ CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
 | trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro, each reading 60 divided periods from 4 ns, enabled from the start, about 6.5 ns at 0.1 ps | error_mhz, code, first_step_code, drift_mhz (each reading's and the worst, own row trim_drift), cpu_s (its ngspice runs' CPU time) |
 | loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after, drift_mhz after the step |
 | transformer | the transformer model alone, AC at 60 GHz | q_l1, q_l2 at the corner's temperature |
-| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 runs two at a time, with .noise | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
+| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 runs two at a time at 0.2 ps, with .noise | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
 | bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
 | common_mode | enabled from the start, equal 10 fC kick at both collectors at 0.1 ns, differential mode held at rest, so the loop holds the tail at its largest; refused while vtail still moves before the kick | cm_ratio, vtail_v, vtail_kick_v |
 | divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
