@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench layout crossings amplitude mismatch power-up clean
+.PHONY: all build test check sim trim bench model datasheet layout crossings amplitude mismatch power-up clean
 
 all: build
 
@@ -135,6 +135,25 @@ sim: trim
 	test -n "$$code" || { echo "no trim code in build/trim.$(CORNER).log"; exit 1; }; \
 	echo "== lo at $(CORNER), code $$code"; \
 	signoff sim $(SIGNOFF_CONFIG) lo --corner $(CORNER) --at code=$$code
+
+# the real-number model's parameters from the block simulations at one corner, and the model
+# against the transistors at all 32 codes, outside CI; at typical it also refreshes the tester's
+# file. WARPI_MODEL_WORKERS=N runs N transistor runs at once (default 2).
+MODEL_CONFIG := model/warpi_model.toml
+MODEL_TYPICAL := rtl/warpi_model_tt_27C_1v20.params
+
+model: build layout
+	@mkdir -p build
+	signoff sim $(MODEL_CONFIG) model --corner $(CORNER) --out build/model.$(CORNER) 2>&1 | tee build/model.$(CORNER).log
+	@params=build/model.$(CORNER)/spec/model/$(CORNER)/model.params; \
+	test -s $$params || { echo "no parameter file from the model bench at $(CORNER)"; exit 1; }; \
+	cp $$params build/model.$(CORNER).params; echo "wrote build/model.$(CORNER).params"; \
+	if [ "$(CORNER)" = tt_27C_1v20 ]; then cp $$params $(MODEL_TYPICAL); echo "wrote $(MODEL_TYPICAL)"; fi
+
+# the datasheet and its plots from the last sign-off run (make check), with the model runs of
+# make model where there are any
+datasheet:
+	$(PYTHON) -m warpi.datasheet --build build --out doc/datasheet.md --figures doc/datasheet
 
 # one bench at one corner while designing: make bench BENCH=range CORNER=ss_0C_1v14
 bench: build layout

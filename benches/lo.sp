@@ -63,7 +63,7 @@ foreach en_start 1 0
     + @l.xdut.xtransformer.lc_p[i] @l.xdut.xtransformer.lc_n[i] @l.xdut.xtransformer.lb_p[i] @l.xdut.xtransformer.lb_n[i]
   else
     wrdata lo_wave.data v(xdut.c_p) v(xdut.c_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xcore.e) v(lo_p) v(lo_n)
-    + v(div_p) v(div_n) v(en) v(xdut.en_buf) v(vsup) i(vsup)
+    + v(div_p) v(div_n) v(en) v(xdut.en_buf) v(vsup) i(vsup) v(xdut.vtail)
     wrdata lo_pulldown.data @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_nmos[ids]
   end
 

@@ -2,6 +2,8 @@ Warpi loop bench: envelope after a 10 % step of IREF with the amplitude loop clo
 .param vdd=1.2
 .param code=0
 .include fixture.spice
+* KLU: the same crossings as the default solver within 10 fs on this macro, about 40 % less CPU
+.option klu
 
 * enabled from the start; a small kick leaves the balanced operating point
 Ven en_src 0 {vdd}

@@ -4,6 +4,8 @@ Warpi range bench: oscillation frequency at codes 0, 16 and 31
 .param max_step=0.1e-12
 .csparam max_step_s={max_step}
 .include fixture.spice
+* KLU: the same crossings as the default solver within 10 fs on this macro, about 40 % less CPU
+.option klu
 
 * Enabled from the start. After an enable edge the loop's start rings for longer than it does
 * from the operating point, so the measuring benches keep this start until the start is settled.

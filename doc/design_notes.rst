@@ -1373,6 +1373,54 @@ nanosecond as range at 0.1 ps. The other runs: trim 622 s of analysis for two re
 common_mode 146 s. At these rates the three corners come to about 340 CPU minutes against the
 budget's 220, most of it phase noise (114), trim with its five samples (about 100) and lo (52).
 
+The sparse solver set most of the cost
+--------------------------------------
+
+Fixed. With the default sparse solver, 40 % of a range run's analysis time went into factoring
+the matrix (a 1.5 ns run of the range deck at tt_27C_1v20, code 16, 0.1 ps: 78.4 s, of which
+29.9 s factor and 43.2 s device load). With ``.option klu`` the same run took 47.9 s (3.9 s
+factor) at the same 45444 iterations and 15014 time points, and its zero crossings matched the
+sparse run's within 9 fs over 85 periods. KLU is kept away from .noise, which it breaks in this
+ngspice (not tried here), so the transient decks take it and the noise density has a run of
+its own on the sparse solver: the range, loop and common_mode decks, the trim's readings, and
+the phase-noise bench's 17 transient runs after its separate ``pn_noise`` run. The lo bench keeps the sparse solver,
+because its start is sized from .noise in the same deck.
+
+One ``signoff sim signoff/warpi.toml BENCH --corner tt_27C_1v20`` run of each bench with KLU
+(extracted core and bank, schematic bias, buffer and divider), against the sign-off run of
+f07ca03 for range and the 0.2 ps run of the phase-noise step below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - sparse
+     - KLU
+     - figures
+   * - range, three codes, 0.1 ps
+     - 1406.8 s
+     - 555.6 s
+     - 63.6983, 59.0321 and 55.6963 GHz in both
+   * - phase_noise, 0.2 ps
+     - 2623 s of CPU (the step's own run)
+     - 1309.8 s (cpu_s 1319.3 s)
+     - -85.885 against -85.887 dBc/Hz
+
+The drawn bias in every macro bench
+-----------------------------------
+
+Record. The bias now has its layout key in the macro's configuration, so every macro bench
+simulates the core, bank and bias extracted together. It had been left out because it made a
+range run about a third slower with the sparse solver. One lo run at ss_0C_1v14, code 31
+(``signoff sim`` of the lo bench with the bias's layout key, extracted core, bank and bias), the
+corner and code with the least LO swing, gave 451.36 mV of swing, t90 2.654 ns, peak Vce
+1.536 V (1.411 V from the edge) and a divide ratio of 1.9998, against 450.89 mV and 2.729 ns
+with the schematic bias in the sign-off run of f07ca03, and 731.7 s of analysis against 688.5 s.
+The bias's own configuration keeps its DRC, LVS and start-up row. Its planted schematic fault
+(the replica's decoupling capacitor ten times too wide) no longer reaches a macro bench, which
+simulates the layout, so it moved to the bias's configuration, where LVS catches it (``signoff
+run signoff/warpi_bias.toml``: SIGNOFF PASS, the fault caught).
+
 The loop's start without overshoot
 ==================================
 
@@ -1487,3 +1535,194 @@ simulated). A stronger pull-down was not built, because the loop already undersh
 the wake (ff code 0, 371 to 181 mV). The next cut needs a start level whose code step grows at
 the slow corner (for example a triode replica of the tail with its drain at the emitter's
 level), an error amplifier with headroom at 1.14 V, and a wake read from the detector itself.
+
+Attempt D: a tail mirror with a trim loop
+-----------------------------------------
+
+The fourth prototype drives vtail from a mirror instead of from the error amplifier. The start
+current of the code group flows into vtail, which is the gate of the core's tail and of a replica
+of the tail at one fifth of its width (48 um, l = 0.13 um). An nMOS cascode holds the replica's
+drain near the core's emitter level, which it takes from an HBT follower on vbb, so the replica
+works in triode wherever the core's tail does. The error amplifier no longer reaches vtail. It
+integrates on a 24 fF MIM with a 10 kohm rppd in series, and its output steers a pMOS pair whose
+tail is a fixed share of the start current, so the trim is about plus or minus 29 % of the start
+current at every code and the loop gain does not follow the code. A comparator on det against a
+low-current HBT follower from vdd keeps the integrator reset and both amplifier inputs on rep until
+the detector sees about a third of the final amplitude, and en low forces it asleep. The start
+current and the trim tail are switched to a dump diode shaped like the tail while en is low, so the
+enable edge does not move the DAC's drains, and a 10 by 10 um MIM from an inverter on en_n lifts
+vtail by about 0.3 V at the edge.
+
+The code steps and 60 % of the code-0 current come from their own pMOS line, sgate, fed by an
+nMOS (l = 4 um) whose gate sits at one HBT Vbe. That current is about 1.4 times larger at
+ss_0C_1v14 than at ff_85C_1v26, where a pgate mirror gives 0.87 times. With it the start level at
+the operating point lands within 17 mV of the settled vtail at all four cases: 0.425, 0.535,
+0.600 and 0.723 V at ff codes 0 and 31 and ss codes 0 and 31, against 0.448, 0.533, 0.598 and
+0.727 V for the second cut's loop.
+
+Runs: prototype decks as for attempts A to C (outside the project), on the current top (wire loads, L1 = 31.85 pH) and
+the divider of build/xschem, with ``.option klu``, 0.2 ps, 3.5 ns, seeded noise of 55 uA, one run
+each. Settle and t90 are counted from the edge at 0.1 ns in the enable run. Final figures of
+variant d9, schematic bias, buffer and divider with the extracted core and bank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, run
+     - peak Vce
+     - settle
+     - t90
+     - amplitude (c_p)
+     - LO swing
+     - divide ratio
+   * - ff_85C_1v26 code 0, en high / edge
+     - 1.310 / 1.311 V
+     - 0.62 / 1.43 ns
+     - 0.58 / 1.37 ns
+     - 327 / 325 mV
+     - 563 / 558 mV
+     - 2.0000 / 1.9998
+   * - ff_85C_1v26 code 31
+     - 1.380 / 1.386 V
+     - 1.08 / 1.76 ns
+     - 0.46 / 1.00 ns
+     - 340 / 338 mV
+     - 591 / 586 mV
+     - 2.0000 / 1.9997
+   * - ss_0C_1v14 code 0
+     - 1.283 / 1.286 V
+     - 1.10 / 2.19 ns
+     - 0.61 / 1.71 ns
+     - 333 / 333 mV
+     - 473 / 467 mV
+     - 2.0000 / 2.0002
+   * - ss_0C_1v14 code 31
+     - 1.323 / 1.313 V
+     - 1.85 / 2.31 ns
+     - 0.95 / 2.14 ns
+     - 294 / 282 mV
+     - 456 / 440 mV
+     - 2.0000 / 2.0068
+
+Peak Vce meets 1.45 V in all eight runs with at least 64 mV to spare, and six of the eight
+settle within 2 ns. The two enable runs at the slow corner miss. At ss code 31 vtail reaches
+0.69 V 0.65 ns after the edge but needs another 0.75 ns for the last 30 mV, because the
+follower that sets the replica's drain sits on vbb, which takes about 0.8 ns to recover when the
+core turns on (its emitter reference falls from 0.49 to 0.29 V over that time at ff code 31).
+The oscillation then grows from noise for another 0.75 ns, so the loop is still trimming at
+3.5 ns, its LO swing is 440 mV and the divider reads 2.0068 over the last 1.5 ns. At ss code 0
+the 0.39 mA start current charges vtail (about 1.2 pF, estimated from the lift at the edge) too slowly, and the run settles at 2.19 ns.
+
+The final amplitude differs from the second cut's, whose amplifier tail is starved at both
+corners (amp_s 1.195 V on 1.26 V at ff code 0), so that its input offset runs from +58 mV at ff
+code 0 to -16 mV at ss code 31 (406, 348, 309 and 290 mV for the four cases, 6 ns settled runs of
+the second cut in the same decks). The new amplifier holds det_s within -12 to +21 mV of rep, so
+ff code 0 settles at 327 mV (19 % lower, LO swing 563 mV), ss code 0 at 333 mV (8 % higher)
+and both codes 31 within 2 % of the second cut.
+
+Failures met on the way, in the order found:
+
+* The integrator's reset tied its output to vbn while the amplifier still drove 100 uA into it,
+  which lifted vbn and every nMOS sink with it. The amplifier's det input is now switched to rep
+  while asleep, so it idles balanced and the reset carries no current. Switching off the
+  amplifier's tail instead kicked vint the wrong way at the wake (ff code 0 overshot to 1.459 V).
+* A trim pair with an nMOS tail from vbn subtracted its idle current from the start current, which
+  made the ss to ff ratio of the start current 0.75. The pMOS pair fed from the DAC's own lines
+  fixed this and keeps the loop gain independent of the code.
+* A 4 um pMOS trim pair at l = 0.3 um needed 0.8 V of gate drive, so its tail sat at 1.11 V on
+  1.14 V and the trim did not move the current at ss (d4, d5). The pair is 16 um at l = 0.13 um.
+* The DAC's drains fell from vdd to vtail at the enable edge and kicked the current lines through
+  their gate-drain capacitance. vtail then ran 10 to 14 mV above its operating point for 1 ns and
+  ff code 31 overshot to 1.585 V (d2). The dump diode removed most of it (1.386 V in d9).
+* With a replica one twentieth of the tail, the mirror's time constant was 0.5 to 0.8 ns at code
+  0 and the trim loop rang with a period near 2 ns. A replica at one fifth cut it in half, at the
+  cost of 0.34 to 1.17 mA more supply current (code 0 to 31).
+* A start current from pgate alone gave the slow corner 0.87 to 0.93 times the fast corner's,
+  while the settled currents need about 1.15 at code 0 and 1.2 at code 31. The Vbe-referenced
+  sgate line supplies that skew. It gives tt_27C_1v20 about the same skew as ss, which was not
+  simulated here and may raise peak Vce at typical.
+
+Still open: a faster settle of the replica's drain reference after the edge (the follower could
+take its own low-impedance reference instead of vbb), and more start current at ss code 0 or a
+smaller vtail capacitance. The cut adds 51 devices to the bias and removes the 5 of the start
+clamp, 92 devices against 46, and about 1.2 mA of supply current at code 31.
+
+Not yet in the macro: the cut needs the bias's schematic, layout and sign-off, and tt_27C_1v20,
+the bias's start-up row, range and phase noise were not simulated with it.
+
+Real-number model
+=================
+
+The model evaluates equation 5 of the reference paper ("Transformer-coupled pi-network
+differential CMOS oscillator circuit topology", section 2.1) with L1' = (1 + k) L1,
+L2' = (1 + k) L2, and C1', C2' and the HBT input capacitance per code. The specification writes
+the model as f0 = 1/(2 pi sqrt(Leff C1'C2'/(C1' + C2'))). With the base winding and the input
+capacitance in the network, the Leff that makes that form hold is itself a function of the
+capacitances and so changes with the code, so the model evaluates equation 5 directly, which is
+the form the paper derives. Its testbench checks it against the lower root of the real part of
+the denominator of the paper's equation 4 on a known network.
+
+Icarus refused parts of SystemVerilog that the model first used
+---------------------------------------------------------------
+
+Fixed in the model's source. Icarus Verilog 13 (``iverilog -g2012``) would not bind a
+``parameter string`` passed to an instance ("Unable to bind variable"), so the file name is an
+untyped parameter. It mishandles ``?:`` on strings and ``$sscanf`` into a string array, so the
+parser splits lines by hand. It reads ``"\r"`` as the letter r, so white space is compared by
+character value, and ``%g`` reads a lone "." as zero, so a number must hold a digit. Functions
+with output arguments are refused, so the readers are tasks. ``/usr/bin/iverilog`` is version 12
+and fails on ``continue``; the one on PATH is 13, and the model's tests fail on an older one.
+
+One large-signal scalar left 0.47 % at code 0
+----------------------------------------------
+
+Open (attempt 1). The model bench at tt_27C_1v20 (``signoff sim signoff/warpi.toml model
+--corner tt_27C_1v20``, extracted core and bank, schematic bias, buffer and divider, before the
+bias's layout key) fitted C1' and Cin from the HBTs' operating-point capacitances, C2' from
+equation 5 at each code's small-signal loop resonance, and the one scalar at code 16
+(1.01856). The model then read 0.474 % high at code 0, 0.404 % at code 1 and 0.346 % at code 2,
+and at most 0.132 % from code 16 up, against the specification's 0.3 %. Its slope at code 16 was
+232.73 MHz a code against the transistors' 232.50 (0.10 %, DR5 asks 5 %).
+
+The cause is that the transistors' frequency over the small-signal resonance is not the same at
+every code: 1.0138 at code 0, 1.0186 at code 16 and 1.0172 at code 31. It is not the time step,
+because codes 0 and 16 rerun at 0.1 ps read 0.022 and 0.024 % lower, which moves their ratio by
+0.002 %. Holding the AC run's tail gate at code 16's settled vtail (0.588 V) at every code
+spread the ratio over 1.35 %, and each code's own settled vtail (0.531 V at code 0 to 0.623 V
+at code 31) brought it to 0.48 %, which is the attempt recorded here. The rest likely follows
+the tail current, since the HBTs' input capacitance runs from 20.6 to 31.3 fF over the codes
+and the small-signal value at the operating point need not be the large-signal average. That
+is an inference, not yet tested. The HBTs' share of the single-ended tank capacitance is
+nearly flat (0.244 at code 0, 0.242 at code 31). The 0.1 ps check that the plan asks at
+ff_85C_1v26 codes 0, 16 and 31 was made at tt codes 0 and 16 only.
+
+The drift over temperature misses its stretch row
+-------------------------------------------------
+
+Open, stretch. In the same run the model put the 27 C trim at code 13 and read +175 MHz at 0 C
+and -411 MHz at 85 C (drift_stretch, within 300 MHz), -6.66 MHz/K at code 16. Transistor runs
+at code 13 gave +214 and -535 MHz, and -8.8 MHz/K at code 16, so the transistors drift more
+than the model says: the ratio of transistor to small-signal frequency moves from 1.0191 at
+0 C to 1.0163 at 85 C, while the model keeps the 27 C scalar. Nothing in the macro compensates
+the drift, and which devices set it was not taken apart.
+
+The same bench with the bias's layout key and the 50-period reading (``WARPI_MODEL_WORKERS=6 make
+model CORNER=tt_27C_1v20``, extracted core, bank and bias) gave 0.480 % at code 0, a slope at
+code 16 of 232.19 MHz against the transistors' 230.35 (0.80 %), a scalar of 1.0184, and a drift
+of -426 MHz at code 12, -6.72 MHz/K at code 16. This run wrote the tester's
+rtl/warpi_model_tt_27C_1v20.params. It took 9009 s of CPU.
+
+The model bench cost four times its plan
+----------------------------------------
+
+The first run took 6074 s of analysis (cpu_s 6159 s, 55 minutes on two workers) for its 32
+transistor runs of 5.955 ns at 0.2 ps with KLU, 160 to 186 s each, about 28 s per simulated
+nanosecond, where the plan gives the bench 25 CPU minutes a corner. With the bias extracted the
+runs of 5.0 ns took about 220 s each, because the drawn bias costs about half as much again per
+time step as its schematic (a 1.5 ns run of the range deck with KLU: 96.7 against 66.0 s). The 0.2 ps step hardly
+helps, because the solver's own error control sets most steps. The reading now takes 50
+periods from 4 ns and the drift from its two halves, so a run stops near 5.0 ns. The rest of
+the cost is the loop's 4 ns ring (The loop's start without overshoot). At about 150 CPU
+minutes a corner the bench does not fit beside the other benches in CI's 120 minutes, so it
+runs by ``make model`` (model/warpi_model.toml) outside the sign-off run until the settled
+start shortens it.

@@ -54,11 +54,17 @@ figure stands in ``signoff/pending``.
    * - DR5
      - One fitted scalar could not give the model's 0.3 % and its slope misled the trim.
      - serious
-     - Per-code fit from block simulations; slope checked against (f15 - f17)/2.
-     - Not built yet: the model and its bench stand in ``signoff/pending``. The trim bench prints
-       ``first_step_code`` beside the final code. Until the model exists, the first step scales the
-       typical code table by the code-16 reading, because one average slope sent the slow corner
-       two codes past its best (design notes).
+     - Per-code fit from block simulations: each code's small-signal loop resonance, with the
+       tail gate held at that code's settled level, sets C2' through equation 5, and C1' and Cin
+       come from the HBTs' operating point. One scalar at code 16. The trim's code table is the
+       typical model's.
+     - The model bench (``make model``, outside CI for its cost) prints ``max_error_pct`` (row
+       model_agreement) and
+       ``slope16_model_mhz`` beside ``slope16_tran_mhz``; the model's own testbench checks
+       equation 5 on a known network (``make test``); the trim bench prints
+       ``first_step_code`` beside the final code. At tt_27C_1v20 the slope agrees within 0.10 %,
+       but the error reaches 0.474 % at code 0, which stands in ``signoff/pending`` (design
+       notes, Real-number model).
    * - DR6
      - IREF alone charging 2 pF took 22.6 ns at ss.
      - serious
@@ -234,7 +240,9 @@ figure stands in ``signoff/pending``.
      - Every deck prints ``analysis_s`` (ngspice's rusage) and the command benches ``cpu_s``;
        ``make check`` runs signoff on three cores fewer than the machine has and the phase-noise
        bench two runs at a time at each of its three corners, so the runs in flight stay at the
-       cores. The budget itself needs the settled start (DR20).
+       cores. Every transient deck but the lo bench's uses KLU, which cut a range run from 1407
+       to 556 s with the same figures. The model bench (about two CPU hours a corner) runs by
+       ``make model`` outside CI. The budget itself needs the settled start (DR20).
      - each bench's ``analysis_s`` in the sign-off report, against the plan's table.
    * - DR26
      - The top level's wiring is in no bench.

@@ -33,7 +33,7 @@ def lo_folder(folder, divider_hz=F_LO / 2, vce=({3: 1.47}, {15: 1.42}), settled_
         "div_p": 1.1 + 0.2 * numpy.sin(2 * math.pi * divider_hz * time), "div_n": 1.1 - 0.2 * numpy.sin(2 * math.pi * divider_hz * time),
         "en": numpy.where(time < T_EN - 25e-12, 0.0, numpy.where(time > T_EN + 25e-12, 1.2, (time - T_EN + 25e-12) / 50e-12 * 1.2)),
         "en_buf": 0.64 * numpy.clip((time - T_EN) / 0.2e-9, 0, 1),
-        "vsup": 1.2 + 0 * time, "isup": -0.02 + 0 * time,
+        "vsup": 1.2 + 0 * time, "isup": -0.02 + 0 * time, "vtail": 0.45 + 0 * time,
     }
     write(folder / "lo_wave.data", time, *(vectors[name] for name in figures.LO_VECTORS))
     held = settled_size * (1 - numpy.exp(-time / settled_tau)) if settled_tau else settled_size + 0 * time

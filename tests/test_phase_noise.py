@@ -64,11 +64,11 @@ def test_sensitivity_refuses_zero_charge():
         phase_noise.sensitivity([0.1], 0.0)
 
 
-def fake_simulations(monkeypatch, fail_once=(), fail_always=(), reference_stop=None):
+def fake_simulations(monkeypatch, folder, fail_once=(), fail_always=(), reference_stop=None):
     """simulate() replaced by an ideal tank whose phase steps by a known amount at each injection."""
     calls = []
 
-    def simulate(name, stop, pulse_at=None, frequency=F0):
+    def simulate(name, stop, pulse_at=None):
         calls.append(name)
         if any(name == f"pn_phase{phase:02d}" for phase in fail_once) or \
                 any(name.startswith(f"pn_phase{phase:02d}") for phase in fail_always):
@@ -78,43 +78,48 @@ def fake_simulations(monkeypatch, fail_once=(), fail_always=(), reference_stop=N
         time = grid(stop, step=0.1e-12)
         step = 0.0 if pulse_at is None else 0.02 * math.cos(2 * math.pi * F0 * pulse_at)
         phase = 2 * math.pi * F0 * time + numpy.where(time > (pulse_at or stop), step, 0.0)
-        return phase_noise.Run(time, 0.5 * numpy.sin(phase), 50e-12 if pulse_at is None else None, 2.0)
+        return phase_noise.Run(time, 0.5 * numpy.sin(phase), 2.0)
 
     monkeypatch.setattr(phase_noise, "simulate", simulate)
+    monkeypatch.setattr(phase_noise, "noise_density", lambda: (50e-12, 1.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     return calls
 
 
-def test_a_phase_stopped_by_the_timestep_is_run_once_more(monkeypatch, capsys):
-    calls = fake_simulations(monkeypatch, fail_once=(5,))
+def test_a_phase_stopped_by_the_timestep_is_run_once_more(monkeypatch, capsys, tmp_path):
+    calls = fake_simulations(monkeypatch, tmp_path, fail_once=(5,))
     assert phase_noise.main() == 0
     assert "pn_phase05_retry" in calls
     assert "pn_1mhz_dbc" in capsys.readouterr().out
 
 
-def test_a_phase_that_fails_twice_fails_the_bench(monkeypatch, capsys):
-    fake_simulations(monkeypatch, fail_always=(5,))
+def test_a_phase_that_fails_twice_fails_the_bench(monkeypatch, capsys, tmp_path):
+    fake_simulations(monkeypatch, tmp_path, fail_always=(5,))
     assert phase_noise.main() == 1
     assert "pn_phase05_retry" in capsys.readouterr().err
 
 
-def test_the_reference_prints_its_drift_and_the_cost(monkeypatch, capsys):
-    fake_simulations(monkeypatch)
+def test_the_reference_prints_its_drift_and_the_cost(monkeypatch, capsys, tmp_path):
+    fake_simulations(monkeypatch, tmp_path)
     assert phase_noise.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["drift_mhz"]) == pytest.approx(0, abs=0.01)
     assert float(printed["f0_ghz"]) == pytest.approx(60, rel=1e-6)
-    assert float(printed["analysis_s"]) == pytest.approx(2.0 * (1 + phase_noise.PHASES))
+    assert float(printed["analysis_s"]) == pytest.approx(1.0 + 2.0 * (1 + phase_noise.PHASES))
     assert float(printed["cpu_s"]) >= 0
+    isf = (tmp_path / "pn_isf.csv").read_text().splitlines()
+    assert isf[0] == "phase_index,phase_rad,step_rad,isf_rad_per_c"
+    assert len(isf) == 1 + phase_noise.PHASES
 
 
-def test_injections_start_once_the_loop_has_settled(monkeypatch):
+def test_injections_start_once_the_loop_has_settled(monkeypatch, tmp_path):
     calls = []
-    fake_simulations(monkeypatch)
+    fake_simulations(monkeypatch, tmp_path)
     simulate = phase_noise.simulate
 
-    def recorded(name, stop, pulse_at=None, frequency=F0):
+    def recorded(name, stop, pulse_at=None):
         calls.append(pulse_at)
-        return simulate(name, stop, pulse_at, frequency)
+        return simulate(name, stop, pulse_at)
 
     monkeypatch.setattr(phase_noise, "simulate", recorded)
     assert phase_noise.main() == 0
@@ -124,8 +129,8 @@ def test_injections_start_once_the_loop_has_settled(monkeypatch):
     assert max(injections) - min(injections) < PERIOD
 
 
-def test_a_reference_too_short_for_the_drift_fails(monkeypatch, capsys):
+def test_a_reference_too_short_for_the_drift_fails(monkeypatch, capsys, tmp_path):
     short = phase_noise.SETTLE_S + (2 * phase_noise.DRIFT_PERIODS - 10) / F0
-    fake_simulations(monkeypatch, reference_stop=short)
+    fake_simulations(monkeypatch, tmp_path, reference_stop=short)
     assert phase_noise.main() == 1
     assert "whole periods" in capsys.readouterr().err

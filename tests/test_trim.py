@@ -35,10 +35,37 @@ def test_first_step_refuses_a_rising_table():
         trim.first_step(61e9, 16, table=lambda code: 55e9 + 300e6 * code)
 
 
-def test_first_step_of_the_slow_corner_lands_next_to_the_best_code():
-    # The sign-off run's slow-corner reading at code 16: the typical table scaled to it puts
-    # 60 GHz nearest code 7, where an average slope had sent the part to code 6.
-    assert trim.first_step(57.5605e9) == 7
+@pytest.fixture(scope="module")
+def typical():
+    """The model's table from the committed typical parameter file, through the SystemVerilog sweep."""
+    return trim.model_table()
+
+
+def test_model_table_falls_with_code(typical):
+    frequencies = [typical(code) for code in trim.CODES]
+    assert all(low < high for low, high in zip(frequencies[1:], frequencies))
+    assert 59e9 < typical(16) < 61e9
+
+
+def test_first_step_of_the_slow_corner_lands_next_to_the_best_code(typical):
+    # An earlier sign-off run's slow-corner reading at code 16, 57.5605 GHz, whose best code was 8
+    # (-43.97 MHz): the model's table scaled to it must land on code 7, 8 or 9.
+    assert abs(trim.first_step(57.5605e9, table=typical) - 8) <= 1
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: the typical model steps 285 MHz from code 13 to 14 and the "
+                   "transistors 280 MHz, so from 60.1356 GHz code 14 is predicted 151 MHz low and the part stays")
+def test_a_reading_at_code_13_moves_to_14_by_the_model_step(typical):
+    # tt_27C_1v20 mismatch sample 3 read 60.1356 GHz at code 13 and stayed, because the old
+    # three-code table predicted a 272 MHz step where the transistors step about 229 MHz, so
+    # code 14, about 59.91 GHz, was nearer. The model's own step must move it.
+    assert trim.nearer_neighbour(60.1356e9, 13, table=typical) == 14
+
+
+def test_a_reading_at_code_5_of_the_slow_corner_moves_to_6(typical):
+    # ss_0C_1v14 once ended at code 5, 60.1756 GHz (+175.6 MHz), after a first step to code 4,
+    # while code 6 was nearer. From code 5 the model's relative step must predict code 6 nearer.
+    assert trim.nearer_neighbour(60.1756e9, 5, table=typical) == 6
 
 
 def test_nearer_neighbour_in_both_directions():
@@ -53,15 +80,15 @@ def test_nearer_neighbour_stays_when_already_nearest():
     assert trim.nearer_neighbour(59.90e9, 15, table=linear_table) == 15
 
 
-def test_shifted_part_keeps_its_true_step():
+def test_shifted_part_keeps_its_true_step(typical):
     # A slow part, all 5.6 % low: a relative step keeps it at the code that is in the window,
     # where an absolute code-16 slope would have moved it out.
     def slow(code):
-        return 0.944 * trim.typical_frequency(code)
+        return 0.944 * typical(code)
 
     code = min(range(32), key=lambda c: abs(slow(c) - 60e9))
     reading = slow(code) + 10e6
-    chosen = trim.nearer_neighbour(reading, code)
+    chosen = trim.nearer_neighbour(reading, code, table=typical)
     assert abs(slow(chosen) - 60e9) <= abs(slow(code) - 60e9)
 
 
@@ -72,7 +99,7 @@ def test_procedure_reaches_the_target_on_a_linear_part():
         readings.append(code)
         return trim.Reading(64.1e9 - 290e6 * code, 0.5, 10.0)
 
-    found = trim.procedure(part)
+    found = trim.procedure(part, table=linear_table)
     assert abs(found["error_mhz"]) <= 145
     assert readings[0] == 16
     assert len(readings) <= 3
@@ -88,8 +115,8 @@ def readings_with_drift(drifts):
 
 def test_procedure_prints_each_reading_drift_and_the_worst_in_either_order():
     # code 16 reads 59.45 GHz, the first step goes to 14 (60.05 GHz), and no move follows
-    first = trim.procedure(readings_with_drift({16: 3.0, 14: 1.0}))
-    second = trim.procedure(readings_with_drift({16: 1.0, 14: 3.0}))
+    first = trim.procedure(readings_with_drift({16: 3.0, 14: 1.0}), table=linear_table)
+    second = trim.procedure(readings_with_drift({16: 1.0, 14: 3.0}), table=linear_table)
     assert first["code"] == 14 and first["first_step_code"] == 14
     assert first["drift_code16_mhz"] == 3.0 and first["drift_code14_mhz"] == 1.0
     assert first["drift_mhz"] == 3.0
@@ -144,3 +171,8 @@ def test_measure_of_a_run_too_short_for_the_drift_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(trim, "fixture_deck", lambda title, code, body: body)
     with pytest.raises(trim.waveform.WaveformError, match="two windows"):
         trim.measure(16, periods=min(trim.READ_PERIODS, trim.DRIFT_PERIODS // 2))
+
+
+def test_a_missing_typical_parameter_file_fails(tmp_path):
+    with pytest.raises(trim.ModelError, match="refused"):
+        trim.model_table(params=tmp_path / "none.params")

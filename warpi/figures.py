@@ -12,7 +12,7 @@ from . import waveform
 from .waveform import WaveformError
 
 # columns of lo_wave.data, in the order the lo deck writes them
-LO_VECTORS = ("c_p", "c_n", "b_p", "b_n", "e", "lo_p", "lo_n", "div_p", "div_n", "en", "en_buf", "vsup", "isup")
+LO_VECTORS = ("c_p", "c_n", "b_p", "b_n", "e", "lo_p", "lo_n", "div_p", "div_n", "en", "en_buf", "vsup", "isup", "vtail")
 # columns of lo_settled.data, the run with en high from the start
 SETTLED_VECTORS = ("c_p", "c_n", "e", "lo_p", "lo_n", "vtail", "en_buf", "i_lc_p", "i_lc_n", "i_lb_p", "i_lb_n")
 # collector-emitter voltages of every HBT of the macro, in lo_vce_settled.data and lo_vce_enable.data

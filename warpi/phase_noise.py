@@ -12,12 +12,13 @@ import re
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy
 
 from . import waveform
 from .figures import DRIFT_PERIODS, SETTLED_AT_S, drift_mhz
-from .ngspice import SimulationError, analysis_seconds, children_cpu_seconds, fixture_deck, run
+from .ngspice import SimulationError, analysis_seconds, children_cpu_seconds, fixture_deck, run, setting
 
 PHASES = 16
 CODE = 16
@@ -41,7 +42,7 @@ REFERENCE_STOP_S = SETTLE_S + (2 * DRIFT_PERIODS + 2) / 60e9 * 1.15
 # at the cores. WARPI_PN_WORKERS overrides it while testing.
 WORKERS = int(os.environ.get("WARPI_PN_WORKERS", "2"))
 
-Run = namedtuple("Run", "time diff density analysis_s")
+Run = namedtuple("Run", "time diff analysis_s")
 
 
 def phase_step(reference, perturbed, after, period):
@@ -95,6 +96,10 @@ let density = onoise_spectrum[0] / ac1.tank_ohm
 print density
 """
 
+# KLU gives the same crossings as the default solver within 10 fs on this macro, for about 40 %
+# less CPU
+KLU = ".option klu"
+
 TRANSIENT = """
 save v(xdut.c_p) v(xdut.c_n)
 tran {step} {stop:.6g} 0 {step}
@@ -104,32 +109,48 @@ rusage time
 """
 
 
-def simulate(name, stop, pulse_at=None, frequency=60e9):
-    """The reference run (no pulse, with the noise density) or one injection run."""
-    pulse, noise = "", ""
-    if pulse_at is None:
-        noise = NOISE.format(frequency=frequency, low=frequency * 0.998, high=frequency * 1.002)
-    else:
+def noise_density(frequency=60e9):
+    """Noise current density across the tank at the enabled operating point, and the run's analysis time.
+
+    It has a run of its own on the default solver, because KLU, which the transient runs use,
+    breaks .noise."""
+    noise = NOISE.format(frequency=frequency, low=frequency * 0.998, high=frequency * 1.002)
+    body = "\n".join([NETLIST.format(pulse=""), ".control", noise, "rusage time", ".endc"])
+    folder = run("pn_noise", fixture_deck("phase noise: noise density", CODE, body))
+    log = (folder / "pn_noise.log").read_text()
+    found = re.findall(r"(?m)^density\s*=\s*(\S+)", log)
+    if not found:
+        raise waveform.WaveformError("pn_noise.log has no noise density")
+    return float(found[-1]), analysis_seconds(log)
+
+
+def simulate(name, stop, pulse_at=None):
+    """The reference run (no pulse) or one injection run."""
+    pulse = ""
+    if pulse_at is not None:
         height = CHARGE_C / PULSE_S
         pulse = f"Ipulse xdut.c_n xdut.c_p PWL(0 0 {pulse_at:.6g} 0 {pulse_at + PULSE_S / 2:.6g} {2 * height:.6g} {pulse_at + PULSE_S:.6g} 0)"
-    body = "\n".join([NETLIST.format(pulse=pulse), ".control", noise,
+    body = "\n".join([KLU, NETLIST.format(pulse=pulse), ".control",
                       TRANSIENT.format(step=STEP, stop=stop, name=name), ".endc"])
     folder = run(name, fixture_deck(f"phase noise run {name}", CODE, body))
     log = (folder / f"{name}.log").read_text()
-    density = None
-    if pulse_at is None:
-        found = re.findall(r"(?m)^density\s*=\s*(\S+)", log)
-        if not found:
-            raise waveform.WaveformError(f"{name}.log has no noise density")
-        density = float(found[-1])
     time, (diff,) = waveform.read(folder / f"{name}.data", 1)
-    return Run(time, diff, density, analysis_seconds(log))
+    return Run(time, diff, analysis_seconds(log))
+
+
+def write_isf(path, steps, gamma):
+    """The ISF over one period, for the datasheet's plot."""
+    lines = ["phase_index,phase_rad,step_rad,isf_rad_per_c"]
+    for phase, (step, value) in enumerate(zip(steps, gamma)):
+        lines.append(f"{phase},{2 * math.pi * phase / len(steps):.6g},{step:.6g},{value:.6g}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
     try:
+        density, noise_s = noise_density()
         reference = simulate("pn_reference", REFERENCE_STOP_S)
-        time, diff, density = reference.time, reference.diff, reference.density
+        time, diff = reference.time, reference.diff
         frequency = waveform.frequency(time, diff, SETTLE_S, periods=100)
         drift = drift_mhz(time, diff, SETTLE_S)
         period = 1 / frequency
@@ -140,7 +161,7 @@ def main():
             at = starts[phase]
             name = f"pn_phase{phase:02d}"
             try:
-                return at, simulate(name, at + AFTER_S + 0.1e-9, at, frequency)
+                return at, simulate(name, at + AFTER_S + 0.1e-9, at)
             except SimulationError as error:
                 # A pulse edge that lands on a detector HBT's turn-on can stop ngspice with
                 # "Timestep too small"; the same phase 0.05 ps later runs, and the step is
@@ -148,7 +169,7 @@ def main():
                 if "Timestep too small" not in str(error):
                     raise
                 at += RETRY_SHIFT_S
-                return at, simulate(name + "_retry", at + AFTER_S + 0.1e-9, at, frequency)
+                return at, simulate(name + "_retry", at + AFTER_S + 0.1e-9, at)
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = list(pool.map(perturbed, range(PHASES)))
@@ -157,12 +178,13 @@ def main():
         print(f"error: phase_noise: {error}", file=sys.stderr)
         return 1
     gamma = sensitivity(steps, CHARGE_C)
+    write_isf(Path(setting("SIGNOFF_DIR")) / "pn_isf.csv", steps, gamma)
     print(f"f0_ghz = {frequency / 1e9:.6g}")
     print(f"drift_mhz = {drift:.6g}")
     print(f"noise_density_pa = {density * 1e12:.6g}")
     print(f"isf_rms_rad_per_fc = {math.sqrt(numpy.mean(gamma ** 2)) * 1e-15:.6g}")
     print(f"pn_1mhz_dbc = {estimate(gamma, density):.6g}")
-    print(f"analysis_s = {reference.analysis_s + sum(run.analysis_s for _, run in runs):.6g}")
+    print(f"analysis_s = {noise_s + reference.analysis_s + sum(run.analysis_s for _, run in runs):.6g}")
     print(f"cpu_s = {children_cpu_seconds():.6g}")
     return 0
 

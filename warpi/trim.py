@@ -1,57 +1,50 @@
 """Production trim on the transistors: the tester's procedure, step by step.
 
-The tester measures the divided output at code 16, steps to the code that the typical code
-table predicts nearest 60.00 GHz, measures again, and moves at most one code to the neighbour
-that it predicts to be nearer."""
+The tester measures the divided output at code 16, steps to the code that the typical model's
+code table, scaled by that reading, puts nearest 60.00 GHz, measures again, and moves at most
+one code to the neighbour that the model's relative step predicts to be nearer."""
 
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import waveform
 from .figures import DRIFT_PERIODS, SETTLED_AT_S, drift_mhz, report
-from .ngspice import SimulationError, analysis_seconds, children_cpu_seconds, fixture_deck, run
+from .model import ModelError, sweep
+from .ngspice import SimulationError, analysis_seconds, children_cpu_seconds, fixture_deck, run, setting
 
 TARGET_HZ = 60e9
 START_CODE = 16
 CODES = range(32)
 
-# The tester knows only the typical part. Until the model exists, its code table is the
-# straight line through 1/f^2 of the typical range run (signoff sim signoff/warpi.toml range
-# --corner tt_27C_1v20, extracted core and bank with schematic bias, buffer and divider and the
-# estimated wire loads, L1 = 31.85 pH, read after the loop has settled).
-TYPICAL_F_HZ = {0: 63.698e9, 16: 59.032e9, 31: 55.696e9}
+# The tester knows only the typical part: the real-number model's frequency at each code, from
+# the parameter file that `make model CORNER=tt_27C_1v20` generates from the block simulations.
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL_PARAMS = ROOT / "rtl" / "warpi_model_tt_27C_1v20.params"
 
 
-def typical_line():
-    codes = sorted(TYPICAL_F_HZ)
-    inverse = [TYPICAL_F_HZ[code] ** -2 for code in codes]
-    count = len(codes)
-    mean_code, mean_inverse = sum(codes) / count, sum(inverse) / count
-    slope = sum((c - mean_code) * (i - mean_inverse) for c, i in zip(codes, inverse)) / sum((c - mean_code) ** 2 for c in codes)
-    return mean_inverse - slope * mean_code, slope
+def model_table(params=TYPICAL_PARAMS, folder=None):
+    """The model's code table for a parameter file, as a function of the code."""
+    frequencies = sweep(params, folder)
+    return lambda code: frequencies[code]
 
 
-def typical_frequency(code):
-    offset, slope = typical_line()
-    return (offset + slope * code) ** -0.5
-
-
-def first_step(measured, code=START_CODE, target=TARGET_HZ, table=typical_frequency):
+def first_step(measured, code=START_CODE, target=TARGET_HZ, *, table):
     """The code whose typical frequency, scaled by the reading at the start code, is nearest the target.
 
-    The bank's steps grow towards the top of the range, so the typical 1/f^2 line predicts the
-    far codes of a slow or fast part better than one average slope would."""
+    The bank's steps grow towards the top of the range, so the model's table predicts the far
+    codes of a slow or fast part better than one slope at the start code would."""
     if table(CODES[-1]) >= table(CODES[0]):
         raise ValueError("the typical table must fall with code: capacitance is added")
     scale = measured / table(code)
     return min(CODES, key=lambda candidate: abs(scale * table(candidate) - target))
 
 
-def nearer_neighbour(measured, code, target=TARGET_HZ, table=typical_frequency):
+def nearer_neighbour(measured, code, target=TARGET_HZ, *, table):
     """Stay, or move one code to the neighbour predicted nearer the target.
 
-    The neighbour's frequency is predicted from the measured one and the typical relative
-    step between the two codes, so a part whose whole range is shifted keeps its true step."""
+    The neighbour's frequency is predicted from the measured one and the model's relative step
+    between the two codes, so a part whose whole range is shifted keeps its true step."""
     neighbour = code + 1 if measured > target else code - 1
     if neighbour not in CODES:
         return code
@@ -60,6 +53,9 @@ def nearer_neighbour(measured, code, target=TARGET_HZ, table=typical_frequency):
 
 
 DECK = """
+* KLU: the same crossings as the default solver within 10 fs on this macro, about 40 % less CPU
+.option klu
+
 * enabled from the start, small kick
 Ven en_src 0 {{vdd}}
 Ren en_src en 1k
@@ -107,13 +103,13 @@ def measure(code, start=SETTLED_AT_S, periods=READ_PERIODS):
     return Reading(frequency, drift, analysis_seconds((folder / f"{name}.log").read_text()))
 
 
-def procedure(measure=measure):
+def procedure(measure=measure, *, table):
     readings = {START_CODE: measure(START_CODE)}
-    code = first_step(readings[START_CODE].frequency)
+    code = first_step(readings[START_CODE].frequency, table=table)
     first = code
     if code not in readings:
         readings[code] = measure(code)
-    final = nearer_neighbour(readings[code].frequency, code)
+    final = nearer_neighbour(readings[code].frequency, code, table=table)
     if final not in readings:
         readings[final] = measure(final)
     figures = {"error_mhz": (readings[final].frequency - TARGET_HZ) / 1e6, "code": final, "first_step_code": first,
@@ -127,8 +123,8 @@ def procedure(measure=measure):
 
 def main():
     try:
-        figures = procedure()
-    except (SimulationError, waveform.WaveformError) as error:
+        figures = procedure(table=model_table(folder=setting("SIGNOFF_DIR")))
+    except (SimulationError, waveform.WaveformError, ModelError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = children_cpu_seconds()

@@ -9,9 +9,12 @@ mixer's LO port, and a CML divide-by-2 gives the tester a 30 GHz output.
 
 An amplitude loop in the bias block holds the core's collector swing near 0.35 V single-ended at
 every code and corner by setting the core's tail current. The core, the bank and the bias are
-drawn in Magic. Every macro bench simulates the core and bank extracted, and the bias is signed
-off extracted in its own configuration. Some rows of the specification are still missed at the
-corners (see the table and `signoff/pending`).
+drawn in Magic, and every macro bench simulates the three of them extracted together. A
+real-number SystemVerilog model (rtl/warpi_model.sv) gives the frequency at each code from
+equation 5 of the reference paper with capacitances fitted per code from block simulations, and
+the production trim takes its code table from it. Some rows of the specification are still
+missed (see the table and `signoff/pending`). The datasheet, doc/datasheet.md, is generated
+from the last sign-off run by `make datasheet`.
 
 ```
                  vdd                         vbb
@@ -112,8 +115,9 @@ figures, misses too, are in the design notes, and the misses stand in `signoff/p
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, xschem and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, xschem, Magic,
+KLayout, Netgen, Icarus Verilog 13 (iverilog and vvp) and the IHP SG13G2 kit under `$PDK_ROOT`,
+and Python with numpy, pytest, klayout, matplotlib and Pillow. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
@@ -121,16 +125,18 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | `make sim CORNER=ss_0C_1v14` | builds the netlists and layouts, runs the trim procedure at that corner, then the lo bench at the code it found |
 | `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run` on each configuration in signoff/, on three cores fewer than the machine has (the phase-noise bench runs two ngspice at each of its corners) |
 | `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors, after the netlists and layouts |
+| `make model CORNER=ss_0C_1v14` | the model bench at one corner, outside CI (model/warpi_model.toml, about two CPU hours): block simulations, the fit, the model against the transistors at 32 codes; writes build/model.CORNER.params, and at tt_27C_1v20 also the tester's rtl/warpi_model_tt_27C_1v20.params |
+| `make datasheet` | doc/datasheet.md and its plots in doc/datasheet/, from the last `make check` run; fails if a run it needs is missing |
 | `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing, after the netlists and layouts |
 | `make layout` | draws the core, bank and bias into build/layout/ |
 | `make -j4 crossings` | each block's shortest bench at the five crossing corners, and the lo bench at the four hardest corner and code pairs, outside CI |
 | `make power-up` | the supply ramping from 0 to 1.26 V in 20 ns with en tied to it, at ff_85C_1v26 code 0, outside CI |
 | `make mismatch` | the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at ss_0C_1v14 and ff_85C_1v26, outside CI, five runs at a time |
 | `make -j4 amplitude` | the lo bench's core figures at codes 0, 8, 16, 24 and 31 at three corners, outside CI |
-| `make test` | the unit tests of the measurement code |
+| `make test` | the unit tests of the measurement code, the model's own testbench in Icarus, and the datasheet generator |
 
 CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
-`signoff/pending` and calls `make check`.
+`signoff/pending`, calls `make check` and then `make datasheet`.
 
 ## Benches
 
@@ -140,12 +146,14 @@ CORNER defaults to tt_27C_1v20. `.ci/run` installs what the tests import, prints
 | range | codes 0, 16 and 31 enabled from the start with a small kick, 6.1 ns at 0.1 ps, read from 4 ns once the amplitude loop has settled | f_code0_ghz, f_code16_ghz, f_code31_ghz, drift_mhz (the frequency's change between the last two 50-period windows, each code's and the worst, own row range_drift), step_near_60ghz_mhz |
 | trim | `python3 -m warpi.trim`, the tester's procedure on the whole macro, each reading 60 divided periods from 4 ns, enabled from the start, about 6.5 ns at 0.1 ps | error_mhz, code, first_step_code, drift_mhz (each reading's and the worst, own row trim_drift), cpu_s (its ngspice runs' CPU time) |
 | loop | whole macro enabled from the start, IREF stepped by 10 % at 7 ns, 12 ns at 0.2 ps | overshoot_pct of the collector envelope, the levels before and after, drift_mhz after the step |
+| model (make model, outside CI) | `python3 -m warpi.model`, 32 transistor runs of the whole macro from an enable edge at 0.2 ps, read over 50 periods from 4 ns, two at a time; an AC run at each code with the tail gate held at its settled level for the small-signal loop resonance; the fit; the SystemVerilog model's sweep | max_error_pct (row model_agreement), slope16_model_mhz and slope16_tran_mhz, large_signal, hbt_share_code0 and hbt_share_code31, tc_mhz_per_k, drift_mhz at typical (stretch row drift_stretch), tran_drift_mhz, cpu_s; writes model.params and model_codes.csv |
 | transformer | the transformer model alone, AC at 60 GHz | q_l1, q_l2 at the corner's temperature |
-| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 runs two at a time at 0.2 ps, with .noise | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
+| phase_noise | `python3 -m warpi.phase_noise`, ISF from charge injection at 16 phases from 4 ns, enabled from the start, 17 transient runs two at a time at 0.2 ps, and .noise in a run of its own; writes pn_isf.csv | pn_1mhz_dbc (an estimate), drift_mhz of the reference run (own row phase_noise_drift), cpu_s |
 | bias | bias with the core and transformer, supply and IREF together and IREF 10 ns late | t_start_ns, vdd_minus_vbb_v, v_iref_v |
 | common_mode | enabled from the start, equal 10 fC kick at both collectors at 0.1 ns, differential mode held at rest, so the loop holds the tail at its largest; refused while vtail still moves before the kick | cm_ratio, vtail_v, vtail_kick_v |
 | divider | the divider with the macro's bias, a 60 GHz source, pads attached and open | divide_ratio, t90_ns, supply_ma, off_current_ua |
 | buffer | the buffer alone into the mixer load | swing_mv, pulldown_min_ma, cin_ff |
+| every transient deck but the lo bench's | `.option klu`, the same crossings within 10 fs as the sparse solver at less than half the time; the lo bench sizes its start from .noise, which KLU breaks | |
 | every deck but the divider's | `rusage time` at the end of its .control | analysis_s, ngspice's analysis time, which is elapsed time and stands for CPU time while the runs in flight stay at or under the cores |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so the noise
@@ -159,9 +167,11 @@ with the impulse sensitivity function, taken as stationary.
 | xschem/ | the five leaf cells and the bank unit |
 | layout/ | one Magic Tcl script per drawn cell (`make layout` writes build/layout/), and png.py for their pictures |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
+| model/ | the configuration of the model bench that `make model` runs outside CI |
 | spice/ | the top level and the transformer model |
 | benches/ | ngspice decks and the shared bench loads (fixture.spice) |
-| warpi/ | measurement code: crossings, figures, trim procedure, phase-noise estimate |
+| rtl/ | the real-number model, its testbench, the sweep that prints its code table, and the typical parameter file (generated by `make model CORNER=tt_27C_1v20`) |
+| warpi/ | measurement code: figures, trim procedure, phase-noise estimate, the model bench, the datasheet and its plots |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the locked limits, the macro's configuration, one configuration per drawn cell, and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the generated datasheet and its plots |
