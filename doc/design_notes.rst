@@ -1421,6 +1421,25 @@ The bias's own configuration keeps its DRC, LVS and start-up row. Its planted sc
 simulates the layout, so it moved to the bias's configuration, where LVS catches it (``signoff
 run signoff/warpi_bias.toml``: SIGNOFF PASS, the fault caught).
 
+The drawn bias moved code 16 below the centre row
+-------------------------------------------------
+
+Fixed. The sign-off run of 71ad3a4, the first with the bias's layout key in every macro bench,
+was stopped after its range runs, because code 16 at tt_27C_1v20 read 58.946 GHz against the
+specification's 59 to 61 GHz (centre_typical), where the schematic bias had given 59.032 GHz.
+Code 0 at ss_0C_1v14 read 61.542 GHz (row at least 61.5) and code 31 at ff_85C_1v26
+58.040 GHz (row at most 58.5). The cause is the drawn bias's own wiring on the collectors, which the schematic bias did
+not carry: in the extracted bias netlist of the range run below, c_p has 0.360 fF to vss,
+0.198 fF to the detectors' common emitter det, 0.031 fF to vdd and 0.027 fF to c_n (c_n alike),
+about 0.6 fF a side. det follows the collectors' peaks, so its share counts for less, and the
+shift of 86 MHz matches about 0.35 fF at the plan's 250 MHz a femtofarad. The fix is L1 from 31.85 to 31.62 pH. Frequency goes as
+one over the square root of L1, since L2 follows it, so every code rises by about 0.36 %, which
+leaves about 0.25 GHz at both range rows and puts code 16 near 59.16 GHz. The range bench at
+tt_27C_1v20 with the new L1 (``signoff sim signoff/warpi.toml range --corner tt_27C_1v20``,
+extracted core, bank and bias, one run, 967 s of analysis) read 63.822, 59.155 and 55.821 GHz at
+codes 0, 16 and 31. The slow and fast corners are those of the sign-off run that the README
+names.
+
 The loop's start without overshoot
 ==================================
 
@@ -1710,7 +1729,18 @@ The same bench with the bias's layout key and the 50-period reading (``WARPI_MOD
 model CORNER=tt_27C_1v20``, extracted core, bank and bias) gave 0.480 % at code 0, a slope at
 code 16 of 232.19 MHz against the transistors' 230.35 (0.80 %), a scalar of 1.0184, and a drift
 of -426 MHz at code 12, -6.72 MHz/K at code 16. This run wrote the tester's
-rtl/warpi_model_tt_27C_1v20.params. It took 9009 s of CPU.
+rtl/warpi_model_tt_27C_1v20.params then. It took 9009 s of CPU.
+
+With L1 = 31.62 pH (The drawn bias moved code 16 below the centre row) the same command
+(``WARPI_MODEL_WORKERS=7 make model CORNER=tt_27C_1v20``, 9064 s of CPU, about 19 minutes on
+the machine's 8 cores) rewrote the tester's file: 0.479 % at code 0, 0.413 % at code 1,
+0.302 % at code 3 and under 0.3 % from code 4 up (0.132 % at code 31), a scalar of 1.0184, a
+slope at code 16 of 232.40 MHz against the transistors' 232.22 (0.08 %), the trim at code 13
+and -422 MHz at 85 C, -6.76 MHz/K at code 16, and an HBT share of 0.243 at code 0 and 0.242 at
+code 31. The transistors read 63.872, 59.214 and 55.878 GHz at codes 0, 16 and 31. The error
+rises steadily from code 16 towards code 0, where the most bank units are off, which points at
+the off switches' junctions, whose capacitance the small-signal run takes at the DC bias and the
+oscillator averages over the swing. That is an inference from the shape, not yet tested.
 
 The model bench cost four times its plan
 ----------------------------------------

@@ -62,9 +62,9 @@ figure stands in ``signoff/pending``.
        model_agreement) and
        ``slope16_model_mhz`` beside ``slope16_tran_mhz``; the model's own testbench checks
        equation 5 on a known network (``make test``); the trim bench prints
-       ``first_step_code`` beside the final code. At tt_27C_1v20 the slope agrees within 0.10 %,
-       but the error reaches 0.474 % at code 0, which stands in ``signoff/pending`` (design
-       notes, Real-number model).
+       ``first_step_code`` beside the final code. At tt_27C_1v20 (``make model``, extracted core,
+       bank and bias, L1 = 31.62 pH) the slope agrees within 0.08 %, but the error reaches
+       0.479 % at code 0, which stands in ``signoff/pending`` (design notes, Real-number model).
    * - DR6
      - IREF alone charging 2 pF took 22.6 ns at ss.
      - serious
@@ -249,5 +249,6 @@ figure stands in ``signoff/pending``.
      - serious
      - A floor plan with each inter-block net's length and an estimated capacitor on c_p, c_n,
        b_p, b_n, vtail and the detectors' inputs in ``spice/warpi.spice``; L1 from 32.7 to
-       31.85 pH re-centres the range.
+       31.85 pH re-centred the range, and to 31.62 pH once the drawn bias's wiring was in
+       every macro bench (design notes, The drawn bias moved code 16 below the centre row).
      - range rows at every corner with the loads in.

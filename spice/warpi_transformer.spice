@@ -2,7 +2,10 @@
 * The kit's inductor has no model, so this stays a SPICE model outside the drawn core.
 
 .subckt warpi_transformer c_p c_n b_p b_n vdd vbb
-.param l1=31.85p l2={l1/5} k=0.85 q=10 f_q=60e9
+* L1 centres the code range on the extracted core, bank and bias with the top level's estimated
+* wire loads: code 16 near 59.2 GHz at tt, about 0.25 GHz of margin at both range rows.
+* L2 is a fifth of L1, so the base swings about 0.4 of the collector.
+.param l1=31.62p l2={l1/5} k=0.85 q=10 f_q=60e9
 
 * series R sets Q = 10 at 60 GHz and 27 C
 * The top-metal resistivity rises about 0.4 %/K, and at 60 GHz the current flows within a skin

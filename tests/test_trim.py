@@ -53,7 +53,7 @@ def test_first_step_of_the_slow_corner_lands_next_to_the_best_code(typical):
     assert abs(trim.first_step(57.5605e9, table=typical) - 8) <= 1
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the typical model steps 285 MHz from code 13 to 14 and the "
+@pytest.mark.xfail(strict=False, reason="listed miss: the typical model steps 286 MHz from code 13 to 14 and the "
                    "transistors 280 MHz, so from 60.1356 GHz code 14 is predicted 151 MHz low and the part stays")
 def test_a_reading_at_code_13_moves_to_14_by_the_model_step(typical):
     # tt_27C_1v20 mismatch sample 3 read 60.1356 GHz at code 13 and stayed, because the old
