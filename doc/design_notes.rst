@@ -1740,7 +1740,18 @@ and -422 MHz at 85 C, -6.76 MHz/K at code 16, and an HBT share of 0.243 at code 
 code 31. The transistors read 63.872, 59.214 and 55.878 GHz at codes 0, 16 and 31. The error
 rises steadily from code 16 towards code 0, where the most bank units are off, which points at
 the off switches' junctions, whose capacitance the small-signal run takes at the DC bias and the
-oscillator averages over the swing. That is an inference from the shape, not yet tested.
+oscillator averages over the swing.
+
+That inference was tested and does not hold. The extracted bank alone (the netlist of that
+run, tt_27C_1v20), driven differentially at 60 GHz about 1.2 V by 1 mV and by 0.38 V
+single-ended, gives a fundamental capacitance at c_p of 97.000 and 97.003 fF at code 0,
+127.280 and 127.044 fF at code 16, and 152.482 and 152.144 fF at code 31 (three ngspice decks
+outside the project, 0.1 ps, KLU, 1 ns each, read over 30 periods from 0.5 ns). The off
+switches add nothing under the swing. The on switches lose about 0.2 % of the bank under it,
+which accounts for roughly 0.06 % of frequency between codes 0 and 16 against the 0.47 % seen,
+so the bank is not the main cause, and the code-dependent part of the large-signal shift lies
+in the core: its tail current, which rises from code 0 to code 31 with the settled vtail, is
+the next candidate.
 
 The model bench cost four times its plan
 ----------------------------------------
@@ -1756,3 +1767,48 @@ the cost is the loop's 4 ns ring (The loop's start without overshoot). At about 
 minutes a corner the bench does not fit beside the other benches in CI's 120 minutes, so it
 runs by ``make model`` (model/warpi_model.toml) outside the sign-off run until the settled
 start shortens it.
+
+The slow and fast corners' model runs were not made
+---------------------------------------------------
+
+Open. ``make model CORNER=ss_0C_1v14`` with L1 = 31.62 pH was started beside the sign-off run
+of 3dbb9f9 and stopped after about 20 of its 32 transistor runs, to free the cores for the
+next clean-clone CI run, so it wrote no figure. Neither ss_0C_1v14 nor ff_85C_1v26 has a model
+run with the current top, so model_agreement is known at tt_27C_1v20 only.
+
+The trim on the model's table
+-----------------------------
+
+Record. The trim takes its first step from the typical model's table
+(rtl/warpi_model_tt_27C_1v20.params, swept by the model itself) scaled by the code-16 reading,
+and its one move from the model's relative step. In the sign-off run of 3dbb9f9 (extracted
+core, bank and bias, L1 = 31.62 pH) the first step landed on the final code at every corner and
+in every mismatch sample, so no part moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - first step
+     - final code
+     - error from 60.00 GHz
+   * - tt_27C_1v20
+     - 13
+     - 13
+     - -55.66 MHz
+   * - ss_0C_1v14
+     - 5
+     - 5
+     - +140.01 MHz
+   * - ff_85C_1v26
+     - 22
+     - 22
+     - +109.49 MHz
+   * - tt_27C_1v20, mismatch samples 1 to 5
+     - 12, 13, 13, 14, 13
+     - 12, 13, 13, 14, 13
+     - -27.70, -8.11, +95.11, -134.97, +100.75 MHz
+
+At ss_0C_1v14 code 5 reads +140 MHz, and the model's relative step predicts code 6 at
+59.826 GHz, 174 MHz low, so the nearer-neighbour test keeps code 5. Each trim took two readings and
+about 1100 CPU seconds (1018 to 1113 s).

@@ -52,48 +52,49 @@ from the last sign-off run by `make datasheet`.
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-f07ca03 (121 minutes on 8 cores, 717 CPU minutes, exit 0, SIGNOFF OPEN). The core and the bank
-are simulated extracted (capacitance only) in every macro bench, with the estimated top-level
-wire loads; the bias, buffer and divider are schematics there, and the drawn bias is judged
-extracted in its own configuration. The lo and loop rows take the worse of codes 0 and 31, and
-the lo bench takes peak Vce over its run with en high from the start and its enable run. "met"
-and "missed" are against the specification's limit, and the drift rows are the project's own.
-The phase-noise bench ran at 0.1 ps there and now runs at 0.2 ps, which gave -85.89, -86.48 and
--84.82 dBc/Hz at the three corners (one `signoff sim` run each, 0.03 dB or less from the table).
+3dbb9f9 with an empty HOME (SIGNOFF OPEN: every failed row stands in `signoff/pending`, apart
+from one pending row that had become met, phase_noise_drift, since removed from the list).
+The core, the bank and the bias are simulated extracted (capacitance only) in every macro
+bench, with the estimated top-level wire loads and L1 = 31.62 pH; the buffer and divider are
+schematics. signoff labels these rows "on the schematic" because two of the five blocks are
+schematics. The lo and loop rows take the worse of codes 0 and 31, and the lo bench takes peak
+Vce over its run with en high from the start and its enable run. "met" and "missed" are against
+the specification's limit, and the drift rows are the project's own. The model rows come from
+`make model` outside CI. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every
+figure of the run with its source and corner.
 
 | Row | Limit | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 |
 | --- | --- | --- | --- | --- |
-| range_top | at least 61.5 GHz | 63.70 met | 61.64 met | 65.68 met |
-| range_bottom | at most 58.5 GHz | 55.70 met | 53.31 met | 58.12 met |
-| centre_typical | 59 to 61 GHz at tt | 59.03 met |  |  |
-| trim_error | within 200 MHz | +105.07 met (code 12) | +18.40 met (code 5) | -12.84 met (code 22) |
-| trim_error_mismatch | within 200 MHz, 5 samples at tt | -71.04 to +107.45 met |  |  |
-| phase_noise | at most -84 dBc/Hz (estimate) | -85.91 met | -86.51 met | -84.85 met |
-| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -85.91 missed |  |  |
-| startup | at most 3 ns | 1.088 to 1.355 met | 1.652 to 2.729 met | 0.863 to 0.973 met |
-| lo_swing | at least 400 mV | 532.5 to 561.0 met | 450.9 to 456.5 met | 601.9 to 654.0 met |
-| vce_peak | at most 1.5 V at ff |  |  | 1.857 to 1.980 missed |
-| power | at most 32 mW at tt | 24.23 to 28.72 met |  |  |
-| divides | 1.995 to 2.005 | 1.9999 to 2.0001 met | 1.9998 met | 1.9999 met |
+| range_top | at least 61.5 GHz | 63.82 met | 61.76 met | 65.80 met |
+| range_bottom | at most 58.5 GHz | 55.82 met | 53.43 met | 58.25 met |
+| centre_typical | 59 to 61 GHz at tt | 59.15 met |  |  |
+| trim_error | within 200 MHz | -55.66 met (code 13) | +140.01 met (code 5) | +109.49 met (code 22) |
+| trim_error_mismatch | within 200 MHz, 5 samples at tt | -134.97 to +100.75 met |  |  |
+| phase_noise | at most -84 dBc/Hz (estimate) | -86.05 met | -86.51 met | -85.05 met |
+| phase_noise_stretch | at most -90 dBc/Hz at tt, stretch | -86.05 missed |  |  |
+| startup | at most 3 ns | 1.082 to 1.316 met | 1.622 to 2.659 met | 0.845 to 0.963 met |
+| lo_swing | at least 400 mV | 532.0 to 564.2 met | 450.8 to 457.4 met | 600.7 to 653.3 met |
+| vce_peak | at most 1.5 V at ff |  |  | 1.855 to 1.978 missed |
+| power | at most 32 mW at tt | 24.26 to 28.77 met |  |  |
+| divides | 1.995 to 2.005 | 1.9999 met | 1.9998 to 1.9999 met | 1.9999 met |
 | divider_slow_hot | 1.995 to 2.005 at ss, 85 C (own row) |  | 1.9995 met |  |
-| bias_startup | at most 20 ns | 17.80 to 17.86 met | 18.68 to 18.72 met | 16.87 to 16.95 met |
-| amplitude_loop_stability | at most 20 % | 10.45 to 11.13 met | 10.27 to 11.82 met | 12.02 to 12.72 met |
-| common_mode_decays | below 1 (own row) | 0.0038 met | 0.0029 to 0.0030 met | 0.0029 to 0.0031 met |
-| range_drift | at most 5 MHz (own row) | 6.07 missed | 10.96 missed | 13.02 missed |
-| trim_drift | at most 5 MHz (own row) | 5.34 missed | 6.68 missed | 8.61 missed |
-| phase_noise_drift | at most 5 MHz (own row) | 5.82 missed | 3.56 met | 7.27 missed |
-| model_agreement | at most 0.3 % | not built | not built | not built |
-| drift_stretch | within 300 MHz, stretch | not built | | |
+| bias_startup | at most 20 ns | 17.67 to 17.75 met | 18.56 to 18.61 met | 16.73 to 16.82 met |
+| amplitude_loop_stability | at most 20 % | 11.14 to 11.19 met | 9.35 to 11.96 met | 12.13 to 12.67 met |
+| common_mode_decays | below 1 (own row) | 0.0033 met | 0.0026 to 0.0027 met | 0.0026 met |
+| range_drift | at most 5 MHz (own row) | 15.18 missed | 8.48 missed | 7.29 missed |
+| trim_drift | at most 5 MHz (own row) | 6.96 missed | 5.99 missed | 6.46 missed |
+| phase_noise_drift | at most 5 MHz (own row) | 4.00 met | 3.84 met | 4.49 met |
+| model_agreement | at most 0.3 % | 0.479 missed (make model) | not run | not run |
+| drift_stretch | within 300 MHz, stretch | -422 missed (make model) | | |
 
-The missed rows are the loop's start (design notes, The loop's start without overshoot) and
-stand in `signoff/pending`. Trim's first step comes from the typical code table scaled by the
-code-16 reading, and its one move goes to the neighbour that is predicted nearer. At
-tt_27C_1v20 it stays at code 12 (+105 MHz), which leaves the least margin in this run. The
-model's code slope, once it exists, is meant to give that first step.
-The same trim in five fixed-seed mismatch samples, run once outside CI (the trim half of
-`make mismatch`), lands within -19.35 to +173.46 MHz at ss_0C_1v14 and -93.57 to +38.48 MHz at
-ff_85C_1v26 (extracted core and bank, before the wire loads and the divider's rework; the
-design notes, Mismatch, hold the runs).
+The missed rows are the loop's start (design notes, The loop's start without overshoot) and the
+model's one scalar (design notes, Real-number model), and stand in `signoff/pending`. Trim's
+first step comes from the typical model's code table scaled by the code-16 reading, and its one
+move goes to the neighbour that the model's relative step predicts nearer. In this run the first
+step was already the final code at every corner and in every mismatch sample; ss_0C_1v14 at
++140 MHz leaves the least margin. The same trim in five fixed-seed mismatch samples at the slow
+and fast corners (`make mismatch`) was last run before the wire loads, the divider's rework and
+the model's table (design notes, Mismatch).
 
 The drawn cells, each signed off in its own configuration in the same run (DRC, LVS and one row
 on the extracted cell, at the three corners); the areas are those of the layouts that run built:
