@@ -123,7 +123,7 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make sim CORNER=ss_0C_1v14` | builds the netlists and layouts, runs the trim procedure at that corner, then the lo bench at the code it found |
+| `make sim CORNER=ss_0C_1v14` | builds the netlists and layouts, runs the trim procedure at that corner, then the lo bench at the code it found; it exits non-zero while a row it runs is missed (today vce_peak, which `signoff sim` judges at any corner) |
 | `make check` | netlists every schematic, draws the drawn cells, runs the unit tests, then `signoff run` on each configuration in signoff/, on three cores fewer than the machine has (the phase-noise bench runs two ngspice at each of its corners) |
 | `make trim CORNER=ff_85C_1v26` | the production trim procedure on transistors, after the netlists and layouts |
 | `make model CORNER=ss_0C_1v14` | the model bench at one corner, outside CI (model/warpi_model.toml, about two CPU hours): block simulations, the fit, the model against the transistors at 32 codes; writes build/model.CORNER.params, and at tt_27C_1v20 also the tester's rtl/warpi_model_tt_27C_1v20.params |
