@@ -996,6 +996,47 @@ Open. The passives' corner moves the range more than the transistors' does, and 
 leaves only about 0.6 GHz over the three sign-off corners (see above), so a wider bank is needed
 before the crossings can hold. These cases are listed in ``signoff/pending``.
 
+Rerun with the top level's wire loads, the drawn bias and L1 = 31.62 pH (``make
+build/crossings/range.CORNER.log`` for the five corners, five at once in a clean clone of
+a364857, extracted core, bank and bias, one run each, 1040 to 1135 s of CPU each), in GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code 0 (row at least 61.5)
+     - code 16
+     - code 31 (row at most 58.5)
+     - largest drift over the last two 50-period windows
+   * - ss_85C_1v14
+     - 60.79, missed
+     - 55.92
+     - 52.66
+     - 24.7 MHz (code 16)
+   * - ff_0C_1v26
+     - 66.49
+     - 62.06
+     - 58.87, missed
+     - 15.9 MHz (code 0)
+   * - ff_85C_1v14
+     - 65.63
+     - 61.38
+     - 58.24
+     - 7.6 MHz (code 0)
+   * - ss_bcs_0C_1v14
+     - 66.33
+     - 62.12
+     - 59.01, missed
+     - 29.5 MHz (code 0)
+   * - ff_wcs_85C_1v26
+     - 60.92, missed
+     - 55.69
+     - 52.31
+     - 80.8 MHz (code 16)
+
+The same four crossings miss, each by 0.37 to 0.71 GHz, and the readings from 4 ns still drift
+by up to 81 MHz while the loop's start rings, so these figures carry that much doubt.
+
 The lo bench at the crossings
 -----------------------------
 
@@ -1713,7 +1754,7 @@ the tail current, since the HBTs' input capacitance runs from 20.6 to 31.3 fF ov
 and the small-signal value at the operating point need not be the large-signal average. That
 is an inference, not yet tested. The HBTs' share of the single-ended tank capacitance is
 nearly flat (0.244 at code 0, 0.242 at code 31). The 0.1 ps check that the plan asks at
-ff_85C_1v26 codes 0, 16 and 31 was made at tt codes 0 and 16 only.
+ff_85C_1v26 codes 0, 16 and 31 is in The model at the three corners.
 
 The drift over temperature misses its stretch row
 -------------------------------------------------
@@ -1768,13 +1809,77 @@ minutes a corner the bench does not fit beside the other benches in CI's 120 min
 runs by ``make model`` (model/warpi_model.toml) outside the sign-off run until the settled
 start shortens it.
 
-The slow and fast corners' model runs were not made
----------------------------------------------------
+The model at the three corners
+------------------------------
 
-Open. ``make model CORNER=ss_0C_1v14`` with L1 = 31.62 pH was started beside the sign-off run
-of 3dbb9f9 and stopped after about 20 of its 32 transistor runs, to free the cores for the
-next clean-clone CI run, so it wrote no figure. Neither ss_0C_1v14 nor ff_85C_1v26 has a model
-run with the current top, so model_agreement is known at tt_27C_1v20 only.
+Open. ``WARPI_MODEL_WORKERS=8 make model CORNER=...`` was run at ss_0C_1v14, ff_85C_1v26 and
+tt_27C_1v20, in that order, in a clean clone of a364857 (extracted core, bank and bias,
+L1 = 31.62 pH, schematic buffer and divider, one run each, nothing else on the machine's 8
+cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_0C_1v14
+     - tt_27C_1v20
+     - ff_85C_1v26
+   * - max_error_pct (row 0.3 %)
+     - 0.340 at code 31
+     - 0.479 at code 0
+     - 0.616 at code 0
+   * - codes over 0.3 %
+     - 30, 31
+     - 0 to 3
+     - 0 to 5
+   * - slope at code 16, model / transistors (MHz a code)
+     - 230.33 / 243.59 (-5.44 %)
+     - 232.40 / 232.22 (+0.08 %)
+     - 224.59 / 217.46 (+3.28 %)
+   * - large-signal scalar
+     - 1.0140
+     - 1.0184
+     - 1.0177
+   * - HBT share at codes 0 and 31
+     - 0.254, 0.265
+     - 0.243, 0.242
+     - 0.232, 0.230
+   * - transistors at codes 0, 16, 31 (GHz)
+     - 61.793, 56.907, 53.472
+     - 63.872, 59.214, 55.878
+     - 65.862, 61.516, 58.340
+   * - CPU, wall
+     - 8141 s, 18.5 min
+     - 9657 s, 24.1 min
+     - 8451 s, 19.2 min
+
+The typical run rewrote rtl/warpi_model_tt_27C_1v20.params byte for byte, so the bench is
+repeatable. model_agreement misses at every corner, and at ss_0C_1v14 the slope at code 16 also
+misses the plan's 5 % (DR5): the transistors' step there is larger than the model's because their
+ratio to the small-signal resonance falls by about 0.022 % a code from code 8 up (1.0152 at code 8,
+1.0140 at code 16, 1.0105 at code 31), which adds about 12 MHz to each step. The ratio's shape
+differs by corner: at ss it rises from 1.0127 at code 0 to a peak at code 8 and falls to code 31;
+at tt it rises from 1.0135 to 1.0184 at code 16 and falls to 1.0171; at ff it rises steadily from
+1.0115 to 1.0181 at code 24 and stays there. At ff it follows the HBTs' input capacitance share of
+the tank closely (correlation 0.98 over the 32 codes, 0.80 at tt, -0.63 at ss), so no single
+variable of the block simulation explains it at every corner.
+
+A test of one more candidate: the large-signal shift is not the harmonics' (Groszkowski's)
+shift. The transistor runs' differential collector voltage, taken over the 50 periods that the
+bench reads, holds a third harmonic of 0.07 to 0.45 % of the fundamental and a fifth of at most
+0.11 %, so -1/2 sum (n^2 - 1) (Vn/V1)^2 is at most 0.008 % at any code and corner, against the
+0.46 to 0.65 % spread of the ratio (a script outside the project over the runs' waveform files).
+With the bank's swing excluded earlier, the rest lies in the HBTs' large-signal capacitances,
+whose describing-function value the small-signal operating point does not give.
+
+The 0.2 ps step of the model's transistor runs was checked against 0.1 ps at ff_85C_1v26, codes
+0, 16 and 31, as the plan asks: the decks of that run (build/model.ff_85C_1v26/spec/model/
+ff_85C_1v26/model_tran_85c_codeN.sp) with ``tran 0.1p ... 0 0.1p``, run by ``ngspice -b`` in the
+same folder, three at once, and read as the bench reads them (50 periods from 4 ns). 0.1 ps
+reads 65.8808, 61.5322 and 58.3543 GHz against 65.8617, 61.5163 and 58.3403 GHz at 0.2 ps, so
+0.2 ps reads 0.029, 0.026 and 0.024 % low. That fits the plan's 0.05 % estimate, and, being
+nearly the same at every code, it moves the model's error by at most 0.005 %. The 0.1 ps runs
+took about 1080 s of analysis each against about 260 s at 0.2 ps.
 
 The trim on the model's table
 -----------------------------

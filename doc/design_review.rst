@@ -62,9 +62,14 @@ figure stands in ``signoff/pending``.
        model_agreement) and
        ``slope16_model_mhz`` beside ``slope16_tran_mhz``; the model's own testbench checks
        equation 5 on a known network (``make test``); the trim bench prints
-       ``first_step_code`` beside the final code. At tt_27C_1v20 (``make model``, extracted core,
-       bank and bias, L1 = 31.62 pH) the slope agrees within 0.08 %, but the error reaches
-       0.479 % at code 0, which stands in ``signoff/pending`` (design notes, Real-number model).
+       ``first_step_code`` beside the final code. ``make model`` at each corner (extracted core,
+       bank and bias, L1 = 31.62 pH, one run each): the slope agrees within 0.08 % at
+       tt_27C_1v20 and 3.28 % at ff_85C_1v26 but misses at ss_0C_1v14 (-5.44 %), and the error
+       reaches 0.340, 0.479 and 0.616 % at ss, tt and ff. Both stand in ``signoff/pending``
+       (design notes, The model at the three corners). The case the model shows wrong: one
+       scalar per corner cannot follow the transistors' ratio to the small-signal resonance,
+       which moves by 0.46 to 0.65 % over the codes with a shape that differs by corner; neither
+       the bank under the swing nor the harmonics explains it.
    * - DR6
      - IREF alone charging 2 pF took 22.6 ns at ss.
      - serious

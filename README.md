@@ -84,7 +84,7 @@ figure of the run with its source and corner.
 | range_drift | at most 5 MHz (own row) | 15.18 missed | 8.48 missed | 7.29 missed |
 | trim_drift | at most 5 MHz (own row) | 6.96 missed | 5.99 missed | 6.46 missed |
 | phase_noise_drift | at most 5 MHz (own row) | 4.00 met | 3.84 met | 4.49 met |
-| model_agreement | at most 0.3 % | 0.479 missed (make model) | not run | not run |
+| model_agreement | at most 0.3 % | 0.479 missed (make model) | 0.340 missed (make model) | 0.616 missed (make model) |
 | drift_stretch | within 300 MHz, stretch | -422 missed (make model) | | |
 
 The missed rows are the loop's start (design notes, The loop's start without overshoot) and the
