@@ -1710,6 +1710,13 @@ clamp, 92 devices against 46, and about 1.2 mA of supply current at code 31.
 Not yet in the macro: the cut needs the bias's schematic, layout and sign-off, and tt_27C_1v20,
 the bias's start-up row, range and phase noise were not simulated with it.
 
+The prototype decks of attempts A to D lived outside the project and were lost with the machine
+they ran on, so the next cut is rebuilt from this section: the sizes given here (replica 48 um at
+l = 0.13 um, integrator 24 fF with 10 kohm, trim pair 16 um at l = 0.13 um with a tail of a fixed
+share of the start current for about plus or minus 29 %, kick MIM 10 by 10 um, sgate nMOS at
+l = 4 um, 0.39 mA of start current at ss_0C_1v14 code 0) are all that remains of d9. The next cut
+is drawn straight into the bias's schematic, so that its netlist is kept.
+
 Real-number model
 =================
 

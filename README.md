@@ -43,7 +43,7 @@ from the last sign-off run by `make datasheet`.
 | Port | Direction | Description |
 | --- | --- | --- |
 | vdd, vss | supply | 1.14 to 1.26 V |
-| iref | input | 100 uA reference current sunk into the macro, pin near 0.4 V |
+| iref | input | 100 uA reference current sunk into the macro, pin near 0.4 V; the rows assume it within 5 % (see below) |
 | en | input | CMOS level, high enables the core, buffer and divider |
 | code4 ... code0 | input | CMOS trim code, code4 is the MSB, code 0 is the highest frequency |
 | lo_p, lo_n | output | LO to the mixer, emitter followers |
@@ -52,8 +52,8 @@ from the last sign-off run by `make datasheet`.
 ## Results
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
-3dbb9f9 with an empty HOME (SIGNOFF OPEN: every failed row stands in `signoff/pending`, apart
-from one pending row that had become met, phase_noise_drift, since removed from the list).
+4152e03 with an empty HOME (exit 0, SIGNOFF OPEN: every failed row stands in `signoff/pending`;
+1 h 50 min on 8 cores, 520 CPU minutes). The run of 3dbb9f9 before it gave the same figures.
 The core, the bank and the bias are simulated extracted (capacitance only) in every macro
 bench, with the estimated top-level wire loads and L1 = 31.62 pH; the buffer and divider are
 schematics. signoff labels these rows "on the schematic" because two of the five blocks are
@@ -86,6 +86,15 @@ figure of the run with its source and corner.
 | phase_noise_drift | at most 5 MHz (own row) | 4.00 met | 3.84 met | 4.49 met |
 | model_agreement | at most 0.3 % | 0.479 missed (make model) | 0.340 missed (make model) | 0.616 missed (make model) |
 | drift_stretch | within 300 MHz, stretch | -422 missed (make model) | | |
+
+IREF tolerance. Every row was simulated at IREF = 100 uA. The rows assume IREF within 5 %. In
+the same run the loop bench's 10 % step of IREF moved the settled collector envelope by +3.9 to
++4.7 % (+3.86 and +4.21 % at ff_85C_1v26, +4.72 and +4.44 % at ss_0C_1v14, +4.25 and +4.71 % at
+tt_27C_1v20, codes 0 and 31), so 5 % of IREF moves the amplitude by about 2.4 %. At that slope
+the least LO swing, 450.8 mV at ss_0C_1v14 code 31, would reach the 400 mV row only at about
+24 % less IREF, which is an extrapolation and not a run. The set drop is still an IREF copy in an
+rppd, so the amplitude also follows the rppd sheet (DR23, not built; `signoff/pending`,
+set_point_sheet).
 
 The missed rows are the loop's start (design notes, The loop's start without overshoot) and the
 model's one scalar (design notes, Real-number model), and stand in `signoff/pending`. Trim's

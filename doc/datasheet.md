@@ -19,15 +19,15 @@ and the bias are drawn in Magic, and the buffer and the divider are schematics.
 ## Runs
 
 Every figure below comes from the last `signoff run` of these configurations, read from
-build/signoff/. The datasheet was made from a work tree at commit 3dbb9f9c4f353efc4d2d483622cc9368a0995324. A figure's label says what its bench simulated: a cell is extracted where its configuration gives it a layout, and a
+build/signoff/. The datasheet was made from a work tree at commit 4152e03dc2758decc105dbe3123d57453d554b64 (with uncommitted changes). A figure's label says what its bench simulated: a cell is extracted where its configuration gives it a layout, and a
 schematic elsewhere.
 
 | Configuration | Kind | Verdict | Report written | Simulated |
 |---|---|---|---|---|
-| `signoff/warpi.toml` | models | FAIL | 2026-12-24 17:17 UTC | extracted core, bank and bias, the other cells schematic |
-| `signoff/warpi_core.toml` | analog | PASS | 2026-12-24 17:18 UTC | extracted |
-| `signoff/warpi_bank.toml` | analog | PASS | 2026-12-24 17:17 UTC | extracted |
-| `signoff/warpi_bias.toml` | analog | PASS | 2026-12-24 17:18 UTC | extracted |
+| `signoff/warpi.toml` | models | OPEN | 2026-12-24 22:22 UTC | extracted core, bank and bias, the other cells schematic |
+| `signoff/warpi_core.toml` | analog | PASS | 2026-12-24 22:23 UTC | extracted |
+| `signoff/warpi_bank.toml` | analog | PASS | 2026-12-24 22:22 UTC | extracted |
+| `signoff/warpi_bias.toml` | analog | PASS | 2026-12-24 22:23 UTC | extracted |
 
 ## Ports
 
@@ -164,33 +164,33 @@ corner while the loop's start rings, so it runs by `make model` outside the sign
 figures here come from those runs in build/model.CORNER, not from the sign-off run.
 Rows model_agreement and drift_stretch therefore have no figure in the results table.
 
-| Figure | tt_27C_1v20 |
-|---|---|
-| analysis_s | 8949.84 |
-| cpu_s | 9063.68 |
-| drift_code | 13 |
-| drift_mhz | -422.234 |
-| drift_tran_mhz | 5.9489 |
-| hbt_share_code0 | 0.242685 |
-| hbt_share_code31 | 0.242037 |
-| large_signal | 1.0184 |
-| max_error_pct | 0.479234 |
-| slope16_error_pct | 0.0792707 |
-| slope16_model_mhz | 232.403 |
-| slope16_tran_mhz | 232.219 |
-| tc_mhz_per_k | -6.76026 |
-| tran_drift_mhz | 10.2654 |
-| worst_code | 0 |
+| Figure | tt_27C_1v20 | ss_0C_1v14 | ff_85C_1v26 |
+|---|---|---|---|
+| analysis_s | 9554.94 | 8036.66 | 8358.66 |
+| cpu_s | 9649.03 | 8124.49 | 8444.52 |
+| drift_code | 13 |  |  |
+| drift_mhz | -422.234 |  |  |
+| drift_tran_mhz | 5.9489 |  |  |
+| hbt_share_code0 | 0.242685 | 0.254039 | 0.231919 |
+| hbt_share_code31 | 0.242037 | 0.264955 | 0.22972 |
+| large_signal | 1.0184 | 1.01397 | 1.01769 |
+| max_error_pct | 0.479234 | 0.339944 | 0.615942 |
+| slope16_error_pct | 0.0792707 | -5.44374 | 3.27874 |
+| slope16_model_mhz | 232.403 | 230.334 | 224.594 |
+| slope16_tran_mhz | 232.219 | 243.594 | 217.464 |
+| tc_mhz_per_k | -6.76026 |  |  |
+| tran_drift_mhz | 10.2654 | 10.439 | 11.0018 |
+| worst_code | 0 | 31 | 0 |
 
 The slope at code 16 is (f15 - f17)/2 from the code table, for the transistors and for the model:
 
 | Corner | Transistors (MHz/code) | Model (MHz/code) | Difference (%) |
 |---|---|---|---|
 | tt_27C_1v20 | 232.2 | 232.4 | +0.08 |
+| ss_0C_1v14 | 243.6 | 230.3 | -5.44 |
+| ff_85C_1v26 | 217.5 | 224.6 | +3.28 |
 
 ![Frequency against code](datasheet/frequency_code.png)
-
-`make model` was not run in this build at ss_0C_1v14, ff_85C_1v26.
 
 ## Start-up
 
@@ -247,9 +247,9 @@ extracted cell at every corner):
 
 | Row | Cell | Limit | Worst | Where | Least | Greatest | Unit | Status | Label | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| core_frequency | warpi_core | at least 55.5, at most 65.3 | 57.092 | ss_0C_1v14 | 57.092 | 62.485 | GHz | met | extracted | warpi_core, 2026-12-24 17:18 UTC |
-| bank_capacitance_ratio | warpi_bank | at least 1.384 | 1.5281 | ff_85C_1v26 | 1.5281 | 1.6018 | ratio | met | extracted | warpi_bank, 2026-12-24 17:17 UTC |
-| bias_cell_startup | warpi_bias | at most 20 | 19.242 | ss_0C_1v14 | 17.274 | 19.242 | ns | met | extracted | warpi_bias, 2026-12-24 17:18 UTC |
+| core_frequency | warpi_core | at least 55.5, at most 65.3 | 57.092 | ss_0C_1v14 | 57.092 | 62.485 | GHz | met | extracted | warpi_core, 2026-12-24 22:23 UTC |
+| bank_capacitance_ratio | warpi_bank | at least 1.384 | 1.5281 | ff_85C_1v26 | 1.5281 | 1.6018 | ratio | met | extracted | warpi_bank, 2026-12-24 22:22 UTC |
+| bias_cell_startup | warpi_bias | at most 20 | 19.242 | ss_0C_1v14 | 17.274 | 19.242 | ns | met | extracted | warpi_bias, 2026-12-24 22:23 UTC |
 
 The pictures are drawn from the built layouts by layout/png.py:
 
@@ -263,7 +263,25 @@ The pictures are drawn from the built layouts by layout/png.py:
 
 These runs are too long for CI and are kept as records.
 
-`make crossings` was not run in this build. Its last record is in the design notes, Crossings.
+`make crossings` runs outside the sign-off run, with the configuration crossings/warpi_crossings.toml. Its logs in build/crossings were last written 2026-12-24 22:24 UTC, and the results are discussed in the design notes, Crossings.
+
+| Log | Row or figure | Status | Figure | Label |
+|---|---|---|---|---|
+| range.ff_0C_1v26.log | range_top | met | 66.492 GHz (at least 61.5) at ff_0C_1v26 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_0C_1v26.log | range_bottom | missed | 58.8712 GHz (at most 58.5) at ff_0C_1v26 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_0C_1v26.log | centre_typical | missed | 62.0587 GHz (at least 59, at most 61) at ff_0C_1v26 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_85C_1v14.log | range_top | met | 65.6264 GHz (at least 61.5) at ff_85C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_85C_1v14.log | range_bottom | met | 58.2418 GHz (at most 58.5) at ff_85C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_85C_1v14.log | centre_typical | missed | 61.3782 GHz (at least 59, at most 61) at ff_85C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_wcs_85C_1v26.log | range_top | missed | 60.9215 GHz (at least 61.5) at ff_wcs_85C_1v26 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_wcs_85C_1v26.log | range_bottom | met | 52.3087 GHz (at most 58.5) at ff_wcs_85C_1v26 | extracted core, bank and bias, schematic buffer and divider |
+| range.ff_wcs_85C_1v26.log | centre_typical | missed | 55.6886 GHz (at least 59, at most 61) at ff_wcs_85C_1v26 | extracted core, bank and bias, schematic buffer and divider |
+| range.ss_85C_1v14.log | range_top | missed | 60.7928 GHz (at least 61.5) at ss_85C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ss_85C_1v14.log | range_bottom | met | 52.6573 GHz (at most 58.5) at ss_85C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ss_85C_1v14.log | centre_typical | missed | 55.9235 GHz (at least 59, at most 61) at ss_85C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ss_bcs_0C_1v14.log | range_top | met | 66.3286 GHz (at least 61.5) at ss_bcs_0C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ss_bcs_0C_1v14.log | range_bottom | missed | 59.0109 GHz (at most 58.5) at ss_bcs_0C_1v14 | extracted core, bank and bias, schematic buffer and divider |
+| range.ss_bcs_0C_1v14.log | centre_typical | missed | 62.122 GHz (at least 59, at most 61) at ss_bcs_0C_1v14 | extracted core, bank and bias, schematic buffer and divider |
 
 `make mismatch` was not run in this build. Its last record is in the design notes, Mismatch.
 
@@ -276,21 +294,20 @@ item of the pending list, with its reason:
 
 | Item | In this run | Reason |
 |---|---|---|
-| `warpi:spec:vce_peak` | failed: 1.9782 V (at most 1.5) at ff_85C_1v26 code=0; 2 values from 1.8547 to 1.9782, 2 outside | ff_85C_1v26 code 0 reaches 1.733 V from the enable edge (sign-off runs of f632912 and 8dbc323, extracted core and bank; settled about 1.39 V), and the figure now takes the run with en high from the DC operating point too, where the amplitude sits near 0.87 V for 2 ns (about 2.0 V). Attempts, lo bench at ff_85C_1v26 code 0: kick capacitor at enable 1.64 V (schematic core, prototype deck); start clamp 1.64 V; tail 2 x 240 um 1.66 V; 2 x 180 um 1.72 V; with the extracted core and bank, 1.83 V as signed off before, a two-stage error amplifier 1.85 and 2.02 V (the loop squegged), the replica's emitter resistor at 180, 270 and 360 ohm 1.77, 1.75 and 1.73 V; in prototype decks (design notes, The loop's start without overshoot) a wake-gated amplifier with a code-following start follower, which cannot lift vtail past about 0.55 V at ss_0C_1v14, and a start buffer with a corner-following start level, 1.424 V at code 0 and 1.417 V at code 31 from en high at ff but 1.759 and 1.721 V from the edge and a loop that settles too slowly (ss code 31 from the edge: t90 2.82 ns, divide ratio 2.0214); a third with a follower of the tail's gate drive, a wake comparator with hysteresis, a parked amplifier and a kick, 1.401 to 1.442 V at ff in both runs but no start at ss from the edge within 3.5 ns; a fourth (attempt D: a tail mirror with a replica in triode, a Vbe-referenced start current by code and a trim loop) meets 1.45 V in all eight prototype runs (1.283 to 1.386 V) but settles the ss enable runs in 2.19 and 2.31 ns, and ss code 31 from the edge still reads 440 mV of LO swing and divides 2.0068 at 3.5 ns. Not yet in the macro |
-| `warpi:spec:model_agreement` | failed: there is no [[bench]] named model yet | the model bench runs by make model outside CI (model/warpi_model.toml), because its 32 transistor runs cost about 150 CPU minutes a corner while the loop's start rings for 4 ns (ci_budget), so the sign-off run has no model figure. At tt_27C_1v20 (make model with L1 = 31.62 pH, extracted core, bank and bias, one run) the one large-signal scalar, fitted at code 16 as the plan asks (1.0184), leaves 0.479 % at code 0 (row 0.3 %), falling to 0.03 % by code 12 and 0.13 % at code 31; the slope at code 16 agrees within 0.08 %. One recorded attempt (design notes, One large-signal scalar left 0.47 % at code 0): each code's own settled vtail in its block simulation cut the spread of f_tran/f_ss from 1.35 to 0.48 %. ss_0C_1v14 and ff_85C_1v26 are recorded in the design notes where run |
-| `warpi:spec:range_drift` | failed: 15.1787 MHz (at most 5) at tt_27C_1v20; 3 values from 7.2949 to 15.179, 3 outside | the loop's start still rings when the range bench reads from 4 ns, and the frequency still moves between the last two 50-period windows: 6.07 MHz at tt_27C_1v20 and 10.96 MHz at ss_0C_1v14 (range bench, extracted core and bank, reworked divider, one run each), 10.5 MHz at ff_85C_1v26 before the divider's rework; it waits for the start without overshoot |
-| `warpi:spec:trim_drift` | failed: 6.95579 MHz (at most 5) at tt_27C_1v20; 3 values from 5.9929 to 6.9558, 3 outside | the trim's readings still drift while the loop's start rings: 5.20 MHz at code 16 at tt_27C_1v20 (make sim on a fresh clone, one run; row 5 MHz); it waits for the start without overshoot |
-| `warpi:spec:pending/phase_noise_drift` | failed: nothing fails under the pending row warpi:spec:phase_noise_drift: remove the row | not on the pending list |
+| `warpi:spec:vce_peak` | failed: 1.9782 V (at most 1.5) at ff_85C_1v26 code=0; 2 values from 1.8547 to 1.9782, 2 outside | ff_85C_1v26 code 0 reads 1.978 V over both lo runs and 1.731 V from the enable edge (sign-off run of 3dbb9f9, extracted core, bank and bias; settled about 1.39 V): the run with en high from the DC operating point sits near 0.87 V of amplitude for 2 ns. Attempts, lo bench at ff_85C_1v26 code 0: kick capacitor at enable 1.64 V (schematic core, prototype deck); start clamp 1.64 V; tail 2 x 240 um 1.66 V; 2 x 180 um 1.72 V; with the extracted core and bank, 1.83 V as signed off before, a two-stage error amplifier 1.85 and 2.02 V (the loop squegged), the replica's emitter resistor at 180, 270 and 360 ohm 1.77, 1.75 and 1.73 V; in prototype decks (design notes, The loop's start without overshoot) a wake-gated amplifier with a code-following start follower, which cannot lift vtail past about 0.55 V at ss_0C_1v14, and a start buffer with a corner-following start level, 1.424 V at code 0 and 1.417 V at code 31 from en high at ff but 1.759 and 1.721 V from the edge and a loop that settles too slowly (ss code 31 from the edge: t90 2.82 ns, divide ratio 2.0214); a third with a follower of the tail's gate drive, a wake comparator with hysteresis, a parked amplifier and a kick, 1.401 to 1.442 V at ff in both runs but no start at ss from the edge within 3.5 ns; a fourth (attempt D: a tail mirror with a replica in triode, a Vbe-referenced start current by code and a trim loop) meets 1.45 V in all eight prototype runs (1.283 to 1.386 V) but settles the ss enable runs in 2.19 and 2.31 ns, and ss code 31 from the edge still reads 440 mV of LO swing and divides 2.0068 at 3.5 ns. Not yet in the macro |
+| `warpi:spec:model_agreement` | failed: there is no [[bench]] named model yet | the model bench runs by make model outside CI (model/warpi_model.toml), because its 32 transistor runs cost about 140 to 160 CPU minutes a corner while the loop's start rings for 4 ns (ci_budget), so the sign-off run has no model figure. make model at each corner (extracted core, bank and bias, L1 = 31.62 pH, one run each in a clean clone of a364857): the one large-signal scalar, fitted at code 16 as the plan asks, leaves 0.340 % at code 31 at ss_0C_1v14, 0.479 % at code 0 at tt_27C_1v20 and 0.616 % at code 0 at ff_85C_1v26 (row 0.3 %). One recorded attempt (design notes, One large-signal scalar left 0.47 % at code 0): each code's own settled vtail in its block simulation cut the spread of f_tran/f_ss from 1.35 to 0.48 % at tt. Two candidate causes were tested and excluded, the bank's capacitance under the swing and the harmonics' shift (design notes, The model at the three corners) |
+| `warpi:spec:range_drift` | failed: 15.1787 MHz (at most 5) at tt_27C_1v20; 3 values from 7.2949 to 15.179, 3 outside | the loop's start still rings when the range bench reads from 4 ns, and the frequency still moves between the last two 50-period windows: 15.18 MHz at tt_27C_1v20 (code 0), 8.48 MHz at ss_0C_1v14 (code 0) and 7.29 MHz at ff_85C_1v26 (code 31) (sign-off run of 3dbb9f9, extracted core, bank and bias); it waits for the start without overshoot |
+| `warpi:spec:trim_drift` | failed: 6.95579 MHz (at most 5) at tt_27C_1v20; 3 values from 5.9929 to 6.9558, 3 outside | the trim's readings still drift while the loop's start rings: 6.96 MHz at tt_27C_1v20, 5.99 MHz at ss_0C_1v14 and 6.46 MHz at ff_85C_1v26 (sign-off run of 3dbb9f9, extracted core, bank and bias; row 5 MHz); it waits for the start without overshoot |
 | `warpi:spec:phase_noise_stretch` | missed (stretch) | stretch row, printed and gating nothing |
 | `warpi:spec:drift_stretch` | not measured (stretch) | stretch row from the model bench, which runs by make model outside CI: at tt_27C_1v20 (make model with L1 = 31.62 pH, extracted core, bank and bias) the model puts the 27 C trim at code 13 and reads -422 MHz at 85 C (row within 300 MHz), -6.76 MHz/K at code 16; an earlier run at code 13 read +175 and -411 MHz from the model and +214 and -535 MHz from transistor runs (design notes, The drift over temperature misses its stretch row) |
-| `warpi:spec:phase_noise_drift` | pending | the phase-noise bench's frequency still moves between its last two 50-period windows while the loop's start rings: 3.05 to 9.64 MHz over its three corners, 9.64 MHz at ff_85C_1v26 (sign-off run of 86409ae, extracted core and bank; row 5 MHz); it waits for the start without overshoot |
+| `model_slope` | pending | the model's slope at code 16 is 230.33 MHz a code against the transistors' 243.59 at ss_0C_1v14 (-5.44 %, the plan and DR5 ask within 5 %), because the transistors' ratio to the small-signal resonance falls by about 0.022 % a code from code 8 up; +0.08 % at tt_27C_1v20 and +3.28 % at ff_85C_1v26 (make model at each corner, extracted core, bank and bias, one run each in a clean clone of a364857). The trim takes the typical model's slope at every corner and its first step landed on the final code at ss in the sign-off run of 3dbb9f9 |
 | `settled_start` | pending | the start without overshoot is not built (vce_peak above), so the lo bench's settle_ns is printed only where the envelope ends within 2 % of its final value, SETTLED_S is 4 ns instead of at most 2 ns, the loop bench steps IREF at 7 ns instead of 3 ns, and the common-mode bench starts at the enabled operating point instead of an enable edge, because with the current loop vtail is still rising 4 ns after an edge |
-| `ci_budget` | pending | the sign-off run takes about 500 CPU minutes against the plan's 220, and the CI run of 86409ae took 98 minutes on 8 cores against the plan's 40, because every measuring bench reads 4 ns after its start and phase noise does so in 17 runs (the CI run of f07ca03 took 121 minutes and 717 CPU minutes on this machine, with phase noise at 0.1 ps, about 300 CPU minutes of it; it now runs at 0.2 ps, about half that); each bench prints analysis_s (and the command benches cpu_s) so that the cost per corner stands in the sign-off report |
+| `ci_budget` | pending | the CI run of 4152e03 on a clean clone with an empty HOME took 520 CPU minutes (/usr/bin/time, 31123 s user and 77 s system) against the plan's 220, and 110 minutes on 8 cores against the plan's 40 (system CI allows 120), because every measuring bench reads 4 ns after its start and the drawn bias costs about half as much again per time step. ngspice's analysis seconds per corner (tt, ss, ff): range 1022, 994, 1041; trim 1020, 995, 1128, and 1040, 1042, 1018, 1070 and 1247 for the five mismatch samples at tt; phase noise 2808, 2751, 2911; lo 1133 and 1051, 1079 and 1029, 1257 and 1176 at codes 0 and 31; loop 444 and 434, 485 and 396, 410 and 401; common mode 26 to 35 each; bias 19 to 21; the divider's slow-hot run 320; the L1 fault's range rerun at tt about 1069 s. The model bench (136 to 161 CPU minutes a corner) runs outside CI by make model. It waits for the start without overshoot |
 | `set_point_sheet` | pending | the set amplitude is still an IREF copy in Rset, so it follows the rppd sheet; the set current made as a voltage across a matched rppd, and the IREF tolerance that the rows assume, are not built |
 | `power_up_ramp` | pending | listed miss: the supply ramp from 0 to 1.26 V in 20 ns with en tied to it (make power-up, ff_85C_1v26 code 0, extracted core and bank, one run) reaches 1.804 V peak Vce (plan 1.45 V), with vtail up to 0.592 V; the core starts only at 20.7 ns, at 1.2595 V. It waits for the start without overshoot |
 | `crossings_lo` | pending | listed misses of the lo bench in make crossings (extracted core and bank, schematic bias, buffer and divider, one run each; the plan asks 1.45 V peak Vce, 2 ns settling and 450 mV LO swing): ff_wcs_85C_1v26 code 0 peak Vce 1.885 V (settled run; 1.725 V from the edge), settle 4.27 ns; ff_wcs_85C_1v26 code 31 peak Vce 1.642 V, not settled within the 6 ns run (drift 23 MHz), 39.9 mW; ss_85C_1v14 code 31 t90 3.66 ns (row 3 ns), settle 5.06 ns, LO swing 440 mV; ss_bcs_0C_1v14 code 31 peak Vce 1.714 V, LO swing 413 mV, settle 3.71 ns. Every run divides (1.9998 to 2.0000). They wait for the start without overshoot and the set point of DR23 |
-| `phase_noise_margin` | pending | phase noise at ff_85C_1v26 was -84.14 dBc/Hz in the last sign-off run before the wire loads (row -84); bringing every corner to -85 dBc/Hz is not worked yet, since the set point moves with the new start |
+| `phase_noise_margin` | pending | phase noise reads -86.05, -86.51 and -85.05 dBc/Hz at tt_27C_1v20, ss_0C_1v14 and ff_85C_1v26 (sign-off run of 3dbb9f9, extracted core, bank and bias), so every corner is at -85 dBc/Hz or better, but only by 0.05 dB at ff and not yet with peak Vce within 1.45 V (vce_peak); the set point moves with the new start, so the margin is open until that start is in |
 | `range_halved_step` | pending | listed miss: halving the range bench's time step from 0.1 to 0.05 ps moves f0 by 0.030, 0.015 and 0.022 % at codes 0, 16 and 31 (63.698 to 63.717, 59.032 to 59.041, 55.696 to 55.708 GHz; range bench at tt_27C_1v20, extracted core and bank, one run each with --at max_step=0.05e-12), against the design review's 0.01 %. The benches keep 0.1 ps, whose 9 to 19 MHz comes out of the trim's 200 MHz window, because 0.05 ps costs 1812 against 1031 s of analysis per run |
-| `corner_crossings` | pending | make crossings at the five crossing corners, before the wire loads and L1 = 31.85 pH: the bias bench meets 20 ns everywhere (13.8 to 18.0 ns, schematic) and the buffer gives 462 to 681 mV; the range bench (extracted core and bank, L1 = 32.7 pH) missed range_top at ss_85C_1v14 (60.94 GHz) and ff_wcs_85C_1v26 (61.16 GHz) and range_bottom at ff_0C_1v26 (58.88 GHz) and ss_bcs_0C_1v14 (58.97 GHz); the bank's span is too narrow (design notes, Crossings). Not rerun with the wire loads. The divider, reworked, divides at every crossing at 60 GHz and over each corner's own range (1.9992 to 1.9997, schematic), and the slow-hot crossing is the row divider_slow_hot |
+| `corner_crossings` | pending | make crossings at the five crossing corners: the range bench (extracted core, bank and bias, wire loads, L1 = 31.62 pH, one run each in a clean clone of a364857, read from 4 ns) misses range_top at ss_85C_1v14 (60.79 GHz) and ff_wcs_85C_1v26 (60.92 GHz) and range_bottom at ff_0C_1v26 (58.87 GHz) and ss_bcs_0C_1v14 (59.01 GHz), and its readings drift by up to 81 MHz while the loop's start rings; the bank's span is too narrow (design notes, Crossings). The bias bench meets 20 ns everywhere (13.8 to 18.0 ns, schematic, before the wire loads) and the buffer gives 462 to 681 mV. The divider, reworked, divides at every crossing at 60 GHz and over each corner's own range (1.9992 to 1.9997, schematic), and the slow-hot crossing is the row divider_slow_hot |
 | `bias_budget` | pending | the bias block takes about 1.9 mA with the loop and the 1 mA en_buf rail, over the plan's 1.5 mA; the buffer and divider take about 17 mA at tt (the divider 6.77 mA at its enabled operating point), over the plan's 13 mA |
 | `trim_case_sample3` | pending | listed miss of tests/test_trim.py: an earlier sign-off run's mismatch sample 3 at tt_27C_1v20 read 60.1356 GHz at code 13 and its code 14 was nearer (a 229 MHz step); the typical model (rtl/warpi_model_tt_27C_1v20.params, make model at tt) steps 286 MHz there and the nominal transistors 280 MHz (model bench with L1 = 31.62 pH, extracted core, bank and bias), so nearer_neighbour keeps code 13, and the case fails. The sample's own smaller step is mismatch that the typical table cannot know |
