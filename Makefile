@@ -14,7 +14,7 @@ SIGNOFF_CONFIG := signoff/warpi.toml
 # in one second can cut each other off, so every run keeps its undo in memory.
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all build test check sim trim bench model datasheet layout crossings amplitude mismatch power-up clean
+.PHONY: all build test check sim trim bench model datasheet layout crossings amplitude mismatch power-up start clean
 
 all: build
 
@@ -95,6 +95,36 @@ build/mismatch/trim.%.log: build layout
 	@mkdir -p build/mismatch
 	signoff sim $(SIGNOFF_CONFIG) trim --corner $* --samples 5 -j 5 --out build/mismatch/trim.$* >$@ 2>&1; \
 	grep -q "^trim $*" $@ || { tail -n 5 $@; echo "no figures from trim at $*"; exit 1; }
+
+# the bias's third cut in the lo bench, outside CI: make -j4 start. The top level and the lo
+# deck are copied into build/start with the third cut in place of the second; CUT and START_DIR
+# let a variant of the cut run beside it.
+CUT ?= spice/warpi_bias_cut3.spice
+START_DIR ?= build/start
+START_CASES ?= ff_85C_1v26.0 ff_85C_1v26.31 ss_0C_1v14.0 ss_0C_1v14.31
+START_RUNS := $(START_CASES:%=$(START_DIR)/lo.%.log)
+
+start: $(START_RUNS)
+	@grep -h "^lo \|^row vce_peak\|^row settle\|^row t90\|^row lo_swing" $(START_RUNS)
+
+build/start/warpi.spice: spice/warpi.spice
+	@mkdir -p build/start
+	sed 's/^xbias iref en c_p c_n vbb vtail vbn en_buf vdd vss warpi_bias$$/xbias iref en c_p c_n vbb vtail vbn en_buf vdd vss code4 code3 code2 warpi_bias_cut3/' $< >$@
+	@grep -q warpi_bias_cut3 $@ || { echo "no bias instance to replace in $<"; rm -f $@; exit 1; }
+
+build/start/fixture.spice: benches/fixture.spice build/start/warpi.spice
+	sed 's|^\.include \.\./spice/warpi\.spice$$|.include $(CURDIR)/build/start/warpi.spice|' $< >$@
+	@grep -q build/start/warpi.spice $@ || { echo "no top-level include to replace in $<"; rm -f $@; exit 1; }
+
+build/start/lo.sp: benches/lo.sp build/start/fixture.spice
+	sed 's|^\.include fixture\.spice$$|.include $(CURDIR)/build/start/fixture.spice|' $< >$@
+	@grep -q build/start/fixture.spice $@ || { echo "no fixture include to replace in $<"; rm -f $@; exit 1; }
+
+$(START_DIR)/lo.%.log: build/start/lo.sp $(CUT) build layout
+	@mkdir -p $(START_DIR)
+	@corner=$$(echo $* | cut -d. -f1); code=$$(echo $* | cut -d. -f2); \
+	signoff sim start/warpi_start.toml lo -D cut=$(CUT) --corner $$corner --at code=$$code --out $(START_DIR)/lo.$* >$@ 2>&1; \
+	grep -q "^lo $$corner" $@ || { tail -n 5 $@; echo "no figures from lo at $$corner, code $$code"; exit 1; }
 
 # the supply ramping from 0 to 1.26 V in 20 ns with en tied to it, at the fast, 85 C corner and
 # code 0 where the swing is largest, outside CI: make power-up
