@@ -1486,9 +1486,10 @@ The loop's start without overshoot
 
 Open. The second cut's loop drives vtail up while the detector still sees nothing, so the tail
 runs ahead of the amplitude and peak Vce reaches 1.73 V at ff_85C_1v26, code 0 from an enable
-edge and about 2.0 V from en high at the DC operating point. The redesign below was worked out
-in prototype decks and is not in the macro yet: it needs the bias cell's schematic, layout and
-sign-off once more, and its loop still settles too slowly. The prototypes were ngspice decks
+edge and about 2.0 V from en high at the DC operating point. The redesign below is not in the
+macro yet: it needs the bias cell's schematic, layout and sign-off once more, and its loop still
+settles too slowly. Its latest cut, attempt E at the end of this section, is a SPICE subcircuit
+of the project with a bench of its own (``make start``). Attempts A to D ran in ngspice decks
 around the extracted core and bank of a sign-off run, the bias, buffer and divider as SPICE
 subcircuits, L1 = 32.7 pH and the lo bench's loads and seeded noise, run once each at
 ff_85C_1v26 and ss_0C_1v14, codes 0 and 31, two runs of 3.5 ns at 0.2 ps (en high from the
@@ -1716,6 +1717,148 @@ l = 0.13 um, integrator 24 fF with 10 kohm, trim pair 16 um at l = 0.13 um with 
 share of the start current for about plus or minus 29 %, kick MIM 10 by 10 um, sgate nMOS at
 l = 4 um, 0.39 mA of start current at ss_0C_1v14 code 0) are all that remains of d9. The next cut
 is drawn straight into the bias's schematic, so that its netlist is kept.
+
+Attempt E: the third cut in the project
+---------------------------------------
+
+The fifth attempt rebuilds attempt D's idea from the sizes that the section above kept, as the
+hand-written subcircuit spice/warpi_bias_cut3.spice (warpi_bias_cut3, 100 devices against the
+second cut's 46, with code4, code3 and code2 as extra ports). ``make start`` copies the top level
+and the lo deck into build/start with the third cut in place of the second and runs the lo bench
+through start/warpi_start.toml: extracted core and bank, the buffer and divider as schematics,
+the top level's wire loads, the lo bench's loads and seeded noise, both runs of 6 ns at 0.2 ps.
+The cut keeps the second cut's reference, en_buf rail, vbb stack and detector, and adds:
+
+* a start current that flows into vtail, the gate of the core's tail and of a replica at one
+  fifth (48 um, l = 0.13 um) whose drain a cascode holds at ef, a follower's copy of the core's
+  emitter level taken from a second, unloaded diode stack like the vbb stack. The start current
+  comes from a DAC on code4, code3 and code2 (steps of four codes) fed by sn, a line from an nMOS
+  at l = 4 um with its gate at one HBT Vbe (1.35 times the fast corner's current at the slow
+  corner), copied 3.5 times into vtail while enabled and into a dump diode while not;
+* a trim: a pMOS pair whose tail is 5.4 times the DAC's current, so plus or minus 44 % of the
+  start current at every code, steered by vint against vtref (20 uA in an rppd, about 0.3 V);
+* an error amplifier (det_s against rep) integrating on vint, about 40 fF with 10 kohm;
+* a wake comparator on det_s against rep_low, rep lowered by about 140 mV in an rppd matched to
+  Rset, which holds vint on vtref and the amplifier's input on rep until the detector sees about
+  half the set amplitude, and is reset while en is low;
+* a fast pull-down: a pMOS pair on det_s against rep_hi (rep raised about 50 mV) that sinks up to
+  0.4 mA from vtail, faster than the integrator and vtail's own pole;
+* a 10 by 10 um MIM from en_d that lifts vtail at the enable edge.
+
+The start levels were set at the DC operating point with en high (ngspice ``op`` of the whole
+macro with the schematic core and bank), against the settled vtail of earlier lo runs, and the
+loop in short runs from the enable edge (the lo deck's circuit with the extracted core and bank,
+a 10 uA noise current, 2.5 to 4 ns). Those runs were exploration decks outside the project; the
+figures below are all from ``make start``. Failures met on the way, in the order found:
+
+* The DAC's code switches sat above their current sources, and at ss_0C_1v14 their gates had too
+  little drive over the 0.4 V drains, so the code steps lost current at the slow corner. The
+  switches now sit under the sources with the whole supply on their gates.
+* The DAC's copies at l = 0.3 um ran 6 to 12 % over their ratio at the fast corner, whose drains
+  sit highest; they are at l = 1 um.
+* The trim pair's tail starved at the slow corner (its drain at 1.08 V on 1.14 V), so the trim
+  added only 2.3 times the DAC's current instead of 5.4 and ss code 28 started at 0.69 V. vtref
+  moved to a resistor at about 0.3 V, and the DAC's pMOS diode and its copies doubled in width.
+* A wake comparator on det against a follower from vdd at a tenth of det's current tripped 0.3
+  to 0.6 ns after det passed its reference: its pMOS pair, with its gates near 0.35 V, left its
+  tail only 0.1 V at the slow corner. Wider pair devices, three times the tail current and a
+  skewed inverter brought the delay to about 0.2 ns, and the comparison moved to det_s against
+  rep_low, whose 125 uA follower is stiffer than the 2 uA one.
+* With the wake at a third of the amplitude, the integrator pushed the trim up while the swing
+  was still growing and the amplitude ran past its set level (482 mV at ff code 0 with the
+  schematic core and bank, part of it the creep below). A wake at four fifths of the set
+  amplitude was never reached by ss code 31 from its low start level, so the wake came back to
+  about half once the fast pull-down below caught the overshoot.
+* A follower on the vbb stack's own node let ef fall with the core's base current as the swing
+  grew, and vtail crept up 10 to 25 mV after the start with a period near 2.4 ns. ef now comes
+  from a second stack that the bases do not load.
+* vtail still rose 10 to 25 mV at the wake while the integrator moved the right way
+  (tt_27C_1v20 code 31: 436 mV, peak Vce 1.454 V). The cause taken was the reset switch's gate
+  charge on vtref, a node of about 40 fF on a 20 uA resistor (estimated, not probed): with a
+  10 by 10 um MIM on vtref and a smaller switch the rise went away and tt code 31 read 1.407 V.
+* The integrator alone could not stop the swing once it passed its set level, because vtail's
+  own pole is about 0.25 ns. With the fast pull-down and steps 15 % smaller, peak Vce at
+  tt_27C_1v20 code 31 went from 1.443 to 1.390 V in the short runs (the two changes were not
+  run apart). At 0.4 mA with its threshold 35 mV above rep it also pulled the swing 16 % under
+  its set level at ff code 0, so its threshold moved to about 50 mV.
+
+Runs: ``make -j6 start START_CASES="ff_85C_1v26.0 ff_85C_1v26.31 ss_0C_1v14.0 ss_0C_1v14.31
+tt_27C_1v20.0 tt_27C_1v20.31" START_DIR=build/start/final`` on commit 1c5c55d, one run each.
+Settle is counted from each run's start (the edge at 0.1 ns in the enable run), t90 from the
+edge against the settled run's swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - peak Vce, en high / edge
+     - settle, en high / edge
+     - t90
+     - amplitude (c_p)
+     - LO swing
+     - vtail
+   * - ff_85C_1v26 code 0
+     - 1.328 / 1.325 V
+     - 2.48 / 3.05 ns
+     - 1.39 ns
+     - 337 mV
+     - 573 mV
+     - 0.430 V
+   * - ff_85C_1v26 code 31
+     - 1.390 / 1.389 V
+     - 1.68 / 1.67 ns
+     - 1.16 ns
+     - 349 mV
+     - 601 mV
+     - 0.538 V
+   * - ss_0C_1v14 code 0
+     - 1.273 / 1.275 V
+     - 2.80 / 3.89 ns
+     - 1.85 ns
+     - 319 mV
+     - 458 mV
+     - 0.600 V
+   * - ss_0C_1v14 code 31
+     - 1.335 / 1.326 V
+     - 4.54 ns / not within 6 ns
+     - 4.02 ns
+     - 306 mV
+     - 464 mV
+     - 0.735 V
+   * - tt_27C_1v20 code 0
+     - 1.347 / 1.332 V
+     - 2.29 / 2.53 ns
+     - 1.40 ns
+     - 335 mV
+     - 529 mV
+     - 0.522 V
+   * - tt_27C_1v20 code 31
+     - 1.407 / 1.399 V
+     - 1.28 / 2.04 ns
+     - 1.33 ns
+     - 345 mV
+     - 555 mV
+     - 0.632 V
+
+Peak Vce meets 1.45 V in all twelve runs, the highest 1.407 V at tt_27C_1v20 code 31, against
+1.978 V for the signed-off macro. Every run divides by 2.0000 and every LO swing is 458 mV or
+more. Three misses remain. Only ff code 31 settles within 2 ns from both starts. ss_0C_1v14 code
+31 starts slowly (t90 4.02 ns against 2.5 ns): its start level at the operating point is about
+0.70 V against 0.735 V settled, so the swing grows from noise for about 2 ns and then waits at
+about 230 mV for the wake. The sn line gives the slow corner 1.35 times the fast corner's
+current, but also gives typical 1.31 times, while the core needs about 1.15 times the fast
+corner's tail current at ss code 31 and about the same as the fast corner at tt code 31 (the
+table of the amplitude over codes and corners). Steps 12 % larger (short runs) brought ss code 31
+only from 3.2 to 3.0 ns to 90 % and took tt code 31 to 1.430 V, so the start level needs a line
+that follows the process more than the temperature. At code 0 the loop is slow after the wake: at ff
+the pull-down takes the swing 11 % under its settled level, at ss the swing waits 8 % under it,
+and in both the integrator needs about a nanosecond to close the gap, which sets the settling
+at 2.3 to 3.9 ns at code 0.
+
+Not simulated with the third cut: the crossings, mismatch, range, trim, phase noise, the loop
+and common-mode benches, the power-up ramp, the bias's start-up row and codes other than 0 and
+31. The cut's supply current was not measured on its own.
+
 
 Real-number model
 =================

@@ -202,7 +202,10 @@ figure stands in ``signoff/pending``.
        The loop's start without overshoot); they bring peak Vce to 1.42 V at ff from en high
        but not from the edge, and the loop then settles too slowly. A third cut meets 1.45 V at
        ff in both runs but does not start at ss from the edge, so the macro keeps the second
-       cut's loop.
+       cut's loop. The latest cut, a SPICE subcircuit of the project run by ``make start``
+       (design notes, Attempt E: the third cut in the project), meets 1.45 V in both runs at
+       codes 0 and 31 at all three corners (at most 1.407 V) but settles within 2 ns only at
+       ff code 31 and starts in 4.02 ns at ss code 31; it is not drawn yet.
      - lo bench's ``vce_peak_v`` (both runs), ``settle_ns`` and ``t90_ns``; ``vce_peak`` stays
        in ``signoff/pending``.
    * - DR21
