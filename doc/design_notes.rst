@@ -1855,9 +1855,16 @@ the pull-down takes the swing 11 % under its settled level, at ss the swing wait
 and in both the integrator needs about a nanosecond to close the gap, which sets the settling
 at 2.3 to 3.9 ns at code 0.
 
+The start current steps by groups of four codes, so code 28 starts at code 31's level with less
+need. ``make -j3 start START_CASES="ff_85C_1v26.28 tt_27C_1v20.28 ss_0C_1v14.16"
+START_DIR=build/start/mid`` (same commit, one run each) read peak Vce 1.406 / 1.395 V at ff code
+28 (settle 1.69 / 1.44 ns), 1.425 / 1.414 V at tt code 28 (1.34 / 2.09 ns), and 1.330 / 1.333 V
+at ss code 16 (4.03 / 5.18 ns, t90 2.68 ns), en high / edge. tt code 28 leaves the least margin
+to 1.45 V.
+
 Not simulated with the third cut: the crossings, mismatch, range, trim, phase noise, the loop
-and common-mode benches, the power-up ramp, the bias's start-up row and codes other than 0 and
-31. The cut's supply current was not measured on its own.
+and common-mode benches, the power-up ramp, the bias's start-up row and codes other than 0, 16,
+28 and 31. The cut's supply current was not measured on its own.
 
 
 Real-number model
