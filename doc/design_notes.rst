@@ -1756,24 +1756,26 @@ figures below are all from ``make start``. Failures met on the way, in the order
   switches now sit under the sources with the whole supply on their gates.
 * The DAC's copies at l = 0.3 um ran 6 to 12 % over their ratio at the fast corner, whose drains
   sit highest; they are at l = 1 um.
-* The trim pair's tail starved at the slow corner (its drain at 1.08 V on 1.14 V), so the trim
-  added only 2.3 times the DAC's current instead of 5.4 and ss code 28 started at 0.69 V. vtref
+* The trim pair's tail starved at the slow corner (its drain at 1.08 V on 1.14 V), so it
+  carried only 2.3 times the DAC's current instead of 5.4 and ss code 28 started at 0.69 V. vtref
   moved to a resistor at about 0.3 V, and the DAC's pMOS diode and its copies doubled in width.
-* A wake comparator on det against a follower from vdd at a tenth of det's current tripped 0.3
-  to 0.6 ns after det passed its reference: its pMOS pair, with its gates near 0.35 V, left its
-  tail only 0.1 V at the slow corner. Wider pair devices, three times the tail current and a
-  skewed inverter brought the delay to about 0.2 ns, and the comparison moved to det_s against
-  rep_low, whose 125 uA follower is stiffer than the 2 uA one.
+* A wake comparator on det against a follower from vdd at a few microamperes tripped 0.3 to
+  0.6 ns after det passed its reference: its pMOS pair, with its gates near 0.35 V, left its
+  tail only 0.1 to 0.16 V at the slow corner. Wider pair devices, more tail current and a skewed
+  inverter brought the delay to 0.2 to 0.3 ns, and the comparison moved to det_s against
+  rep_low, whose 125 uA follower is stiffer than the few-microampere one.
 * With the wake at a third of the amplitude, the integrator pushed the trim up while the swing
   was still growing and the amplitude ran past its set level (482 mV at ff code 0 with the
   schematic core and bank, part of it the creep below). A wake at four fifths of the set
   amplitude was never reached by ss code 31 from its low start level, so the wake came back to
   about half once the fast pull-down below caught the overshoot.
-* A follower on the vbb stack's own node let ef fall with the core's base current as the swing
-  grew, and vtail crept up 10 to 25 mV after the start with a period near 2.4 ns. ef now comes
-  from a second stack that the bases do not load.
+* With the cascode's reference on the vbb stack (first its emitter node, then a follower on its
+  top node), the replica's drain fell 7 to 10 mV as the swing grew, because the core's base
+  current loads that stack, and vtail rose with it; the settled run of an earlier make start
+  variant at ff code 0 rang with a period near 2.4 ns. The reference now comes from a second
+  stack that the bases do not load. The rise at the wake that remained had the cause below.
 * vtail still rose 10 to 25 mV at the wake while the integrator moved the right way
-  (tt_27C_1v20 code 31: 436 mV, peak Vce 1.454 V). The cause taken was the reset switch's gate
+  (tt_27C_1v20 code 31: about 430 mV, peak Vce 1.454 V). The cause taken was the reset switch's gate
   charge on vtref, a node of about 40 fF on a 20 uA resistor (estimated, not probed): with a
   10 by 10 um MIM on vtref and a smaller switch the rise went away and tt code 31 read 1.407 V.
 * The integrator alone could not stop the swing once it passed its set level, because vtail's

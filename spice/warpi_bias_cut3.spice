@@ -67,7 +67,7 @@ XMsgate_diode sgate sgate vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
 XMsn_source sn sgate vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
 XMsn_diode sn sn vss vss sg13_lv_nmos w=6u l=1u ng=1
 * the DAC sinks a sixth of the start current from sdac, whose pMOS diode is copied 3.5 times
-* into vtail and 5.4 times into the trim pair's tail. Base current from vbn and sn, code steps
+* into vtail and 5.4 times into the trim pair's tail. Base current and code steps both
 * from sn, at l = 1 um so that the copies hold their ratio with the drains near 0.5 to 0.8 V.
 * Each code switch sits under its source, where its gate has the whole supply.
 XMdac_base sdac sn vss vss sg13_lv_nmos w=10.5u l=1u ng=1
@@ -103,8 +103,8 @@ XMcopy_tail copy_tail vbn vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1
 XQef vdd copy ef vss npn13G2 Nx=1
 XMef_sink ef vbn vss vss sg13_lv_nmos w=2u l=0.3u ng=1
 
-* --- trim: a pMOS pair with a tail of 4.4 times the DAC current against 4 into vtail, so the
-* trim is plus or minus 35 % of its balanced 6.2 times
+* --- trim: a pMOS pair with a tail of 5.4 times the DAC current against 3.5 into vtail, so the
+* trim is plus or minus 44 % of its balanced 6.2 times
 XMtrim_tail ts sdac vdd vdd sg13_lv_pmos w=432u l=0.3u ng=36
 XMtrim_up vtail vtref ts vdd sg13_lv_pmos w=32u l=0.13u ng=4
 XMtrim_down vss vint ts vdd sg13_lv_pmos w=32u l=0.13u ng=4
