@@ -53,7 +53,9 @@ from the last sign-off run by `make datasheet`.
 
 The figures below come from the `make check` run that `.ci/run` made on a clean clone of commit
 4152e03 with an empty HOME (exit 0, SIGNOFF OPEN: every failed row stands in `signoff/pending`;
-1 h 50 min on 8 cores, 520 CPU minutes). The run of 3dbb9f9 before it gave the same figures.
+1 h 50 min on 8 cores, 520 CPU minutes). The run of 3dbb9f9 before it gave the same figures, and
+so did the latest, on a clean clone of 19a3706 (exit 0, the same four open rows, 1 h 41 min on 8
+cores, 475 CPU minutes), which adds only the bias's third cut outside the macro.
 The core, the bank and the bias are simulated extracted (capacitance only) in every macro
 bench, with the estimated top-level wire loads and L1 = 31.62 pH; the buffer and divider are
 schematics. signoff labels these rows "on the schematic" because two of the five blocks are
