@@ -105,7 +105,7 @@ START_CASES ?= ff_85C_1v26.0 ff_85C_1v26.31 ss_0C_1v14.0 ss_0C_1v14.31
 START_RUNS := $(START_CASES:%=$(START_DIR)/lo.%.log)
 
 start: $(START_RUNS)
-	@grep -h "^lo \|^row vce_peak\|^row settle\|^row t90\|^row lo_swing" $(START_RUNS)
+	@grep -h "^lo \|^row vce_peak\|^row startup\|^row lo_swing\|^row divides" $(START_RUNS)
 
 build/start/warpi.spice: spice/warpi.spice
 	@mkdir -p build/start

@@ -57,7 +57,7 @@ XMset_sink det_s vbn vss vss sg13_lv_nmos w=2u l=0.3u ng=1
 XQrep vdd vdd rep vss npn13G2 Nx=1
 XMrep_sink rep vbn vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1
 
-* --- start current: a Vbe-referenced line (sgate) and the IREF line (vbn), switched by code
+* --- start current: a Vbe-referenced line (sgate, copied to sn), switched by code
 * sgate: an nMOS at l = 4 um with its gate at one HBT Vbe; its current rises at the slow, cold
 * corner, where the core needs more tail current per code.
 XMvbe_source vbe pgate vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1

@@ -147,7 +147,7 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | `make bench BENCH=range CORNER=tt_27C_1v20` | one bench at one corner while designing, after the netlists and layouts |
 | `make layout` | draws the core, bank and bias into build/layout/ |
 | `make -j4 crossings` | each block's shortest bench at the five crossing corners, and the lo bench at the four hardest corner and code pairs, outside CI |
-| `make -j6 start` | the lo bench with the bias's third cut (spice/warpi_bias_cut3.spice) in place of the drawn second cut, at ff_85C_1v26 and ss_0C_1v14, codes 0 and 31 (START_CASES picks others), outside CI |
+| `make -j4 start` | the lo bench with the bias's third cut (spice/warpi_bias_cut3.spice) in place of the drawn second cut, at ff_85C_1v26 and ss_0C_1v14, codes 0 and 31 (START_CASES picks others), outside CI |
 | `make power-up` | the supply ramping from 0 to 1.26 V in 20 ns with en tied to it, at ff_85C_1v26 code 0, outside CI |
 | `make mismatch` | the lo bench at codes 0 and 31 and the trim, five fixed-seed mismatch samples at ss_0C_1v14 and ff_85C_1v26, outside CI, five runs at a time |
 | `make -j4 amplitude` | the lo bench's core figures at codes 0, 8, 16, 24 and 31 at three corners, outside CI |
