@@ -102,8 +102,8 @@ The missed rows are the loop's start (design notes, The loop's start without ove
 model's one scalar (design notes, Real-number model), and stand in `signoff/pending`. The bias's
 third cut, spice/warpi_bias_cut3.spice, is a SPICE subcircuit that is not yet drawn or in the
 macro; `make start` runs it in the lo bench in place of the second cut. Its one run at each of
-the three corners, codes 0 and 31, with the extracted core and bank (design notes, Attempt E: the
-third cut in the project) reads peak Vce 1.273 to 1.407 V from both starts, but settles within
+the three corners, codes 0 and 31 (`make start` on 1c5c55d: extracted core and bank, the third
+cut, buffer and divider as schematics; design notes, Attempt E: the third cut in the project) reads peak Vce 1.273 to 1.407 V from both starts, but settles within
 2 ns only at ff_85C_1v26 code 31 and takes 4.02 ns to 90 % at ss_0C_1v14 code 31. Trim's
 first step comes from the typical model's code table scaled by the code-16 reading, and its one
 move goes to the neighbour that the model's relative step predicts nearer. In this run the first
