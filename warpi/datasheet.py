@@ -29,7 +29,7 @@ PORTS = {
     "vdd": ("supply", "positive supply"),
     "vss": ("supply", "ground"),
     "iref": ("input", "100 uA reference current sunk into the macro, pin near 0.4 V"),
-    "en": ("input", "CMOS level, high enables the core, buffer and divider"),
+    "en": ("input", "CMOS level, high enables the core's tail, the buffer and the divider. The base bias runs whenever vdd and iref are present, en low included. Raise en only after vdd and iref have been applied for the bias start-up time (at most 20 ns, row bias_startup); the 3 ns start counts from that edge, and with en raised together with the supply the core does not start within 3 ns."),
     "code4": ("input", "trim code MSB, CMOS level"),
     "code3": ("input", "trim code, CMOS level"),
     "code2": ("input", "trim code, CMOS level"),
@@ -405,11 +405,12 @@ tank's effective Q above that of either winding. A 5-bit binary-weighted bank of
 capacitors with sg13_lv switches sits across the collectors as C2, so production trim can set
 every part to 60.00 GHz. Code 0 leaves the bank empty and gives the highest frequency.
 
-When en is asserted, the bias block sets the base bias from the 100 uA reference on iref, and its
-amplitude loop sets the core's tail (vtail) so that the collector swing stays near 0.35 V
-single-ended at every code and corner. An emitter-follower buffer drives the mixer's LO input on
-lo_p and lo_n, and a CML divide-by-2 gives the tester f0/2 on div_p and div_n. The core, the bank
-and the bias are drawn in Magic, and the buffer and the divider are schematics."""
+The bias block sets the base bias from the 100 uA reference on iref whenever vdd and iref are
+present, en low included. When en is asserted, its amplitude loop sets the core's tail (vtail) so
+that the collector swing stays near 0.35 V single-ended at every code and corner. An
+emitter-follower buffer drives the mixer's LO input on lo_p and lo_n, and a CML divide-by-2 gives
+the tester f0/2 on div_p and div_n. The core, the bank and the bias are drawn in Magic, and the
+buffer and the divider are schematics."""
 
     def runs(self):
         rows = []
@@ -665,7 +666,9 @@ The slope at code 16 is (f15 - f17)/2 from the code table, for the transistors a
         return f"""## Start-up
 
 The slowest start of the run is at {worst['where']} ({worst['value']} ns to 90 % of the final LO
-amplitude, lo bench, {self.macro_config.label('lo')}). The plot shows the LO (lo_p - lo_n), the
+amplitude, lo bench, {self.macro_config.label('lo')}). The start is measured from an en edge with
+the base bias settled; with en raised together with the supply, the core starts only once the bias
+has settled (at most 20 ns, bias_startup). The plot shows the LO (lo_p - lo_n), the
 collector envelope, vtail and the divided output (div_p - div_n) after en rises.
 
 ![Start-up]({os.path.relpath(picture, self.out.parent)})"""

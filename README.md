@@ -44,7 +44,7 @@ from the last sign-off run by `make datasheet`.
 | --- | --- | --- |
 | vdd, vss | supply | 1.14 to 1.26 V |
 | iref | input | 100 uA reference current sunk into the macro, pin near 0.4 V; the rows assume it within 5 % (see below) |
-| en | input | CMOS level, high enables the core, buffer and divider |
+| en | input | CMOS level, high enables the core's tail, the buffer and the divider. The base bias runs whenever vdd and iref are present, en low included. Raise en only after vdd and iref have been applied for the bias start-up time (at most 20 ns, row bias_startup); the 3 ns start counts from that edge, and with en raised together with the supply the core does not start within 3 ns. |
 | code4 ... code0 | input | CMOS trim code, code4 is the MSB, code 0 is the highest frequency |
 | lo_p, lo_n | output | LO to the mixer, emitter followers |
 | div_p, div_n | output | f0/2 to the tester, open collector with 150 ohm on-chip pull-ups |
